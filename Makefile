@@ -1,0 +1,36 @@
+# kusel build and sign-off
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PRIMITIVE_CELLS = cc_pair_tc
+CELLS = $(PRIMITIVE_CELLS)
+KUSEL = $(wildcard kusel/*.tcl)
+
+.PHONY: all layouts netlists signoff release test clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+build/gds/%.gds: cells/%/layout.tcl cells/draw.tcl $(KUSEL)
+	CELL=$* $(MAGIC) cells/draw.tcl </dev/null
+	test -s $@
+
+.SECONDEXPANSION:
+build/netlist/%.spice: cells/$$*/$$*.sch cells/netlist.sh
+	cells/netlist.sh $* $@
+
+signoff: layouts netlists
+	signoff run signoff/primitives.toml
+	signoff run signoff/injector.toml
+
+release: layouts netlists
+	signoff run signoff/injector_full.toml --release
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,12 @@
+# kusel layout primitives
+
+namespace eval kusel {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+source [file join $kusel::home rules.tcl]
+source [file join $kusel::home draw.tcl]
+source [file join $kusel::home mos.tcl]
+source [file join $kusel::home ring.tcl]
+
+package provide kusel 0.1

@@ -1,0 +1,59 @@
+# Generator parameter tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root kusel]
+package require kusel
+drc off
+cellname rename (UNNAMED) scratch
+load scratch
+
+# Expect a call to fail with a message that names the parameter
+proc refuses {name parameter call} {
+    if {![catch {uplevel #0 $call} message]} {
+        puts "fail $name: accepted $call"
+    } elseif {[string first $parameter $message] < 0} {
+        puts "fail $name: message does not name $parameter: $message"
+    } else {
+        puts "pass $name"
+    }
+}
+
+# Expect a call to draw without error
+proc accepts {name call} {
+    if {[catch {uplevel #0 $call} message]} {
+        puts "fail $name: $message"
+    } else {
+        puts "pass $name"
+    }
+}
+
+puts "  mos_row"
+refuses row_l_under_minimum -l {kusel::mos_row -l 0.345 -w 1}
+accepts row_l_at_minimum {kusel::mos_row -l 0.35 -w 1}
+refuses row_w_under_minimum -w {kusel::mos_row -l 0.35 -w 0.415}
+accepts row_w_at_minimum {kusel::mos_row -l 0.35 -w 0.42 -y 10}
+refuses row_l_off_grid -l {kusel::mos_row -l 0.352 -w 1}
+refuses row_w_not_number -w {kusel::mos_row -w wide}
+refuses row_standard_nfet -type {kusel::mos_row -type nfet}
+refuses row_no_fingers -nf {kusel::mos_row -nf 0}
+refuses row_fraction_fingers -nf {kusel::mos_row -nf 2.5}
+refuses row_three_gate_nets -gates {kusel::mos_row -nf 3 -gates {a b c}}
+refuses row_gate_count -gates {kusel::mos_row -nf 3 -gates {a b}}
+refuses row_diffusion_count -sd {kusel::mos_row -nf 2 -sd {s d}}
+refuses row_unknown_option -fingers {kusel::mos_row -fingers 2}
+refuses row_odd_arguments options {kusel::mos_row -nf}
+
+puts "  diff_pair"
+refuses pair_odd_unit -nf {kusel::diff_pair -nf 3}
+refuses pair_w_under_rails -w {kusel::diff_pair -w 2.695}
+accepts pair_w_at_rails {kusel::diff_pair -w 2.7 -l 0.35 -nf 2 -y 20}
+refuses pair_l_under_minimum -l {kusel::diff_pair -l 0.345}
+refuses pair_pfet_w_under_minimum -w {kusel::diff_pair -type pfetlvt -w 0.4}
+
+puts "  guard_ring"
+refuses ring_type -type {kusel::guard_ring -type nwell}
+refuses ring_box_short -box {kusel::guard_ring -box {0 0 1}}
+refuses ring_box_empty -box {kusel::guard_ring -box {0 0 0 1}}
+refuses ring_clearance_under_spacing -clearance {kusel::guard_ring -box {0 40 2 42} -clearance 0.265}
+accepts ring_clearance_at_spacing {kusel::guard_ring -box {0 40 2 42} -clearance 0.27}
+exit 0

@@ -1,0 +1,64 @@
+# kusel
+
+kusel is a Tcl package of Magic layout primitives for the SkyWater SKY130 PDK,
+and the analog blocks that are built from it. The primitives draw their own
+transistors (diffusion, poly, contacts and straps) in nfet_01v8_lvt and
+pfet_01v8_lvt with a gate length of 0.35 um or more, so that fingers, shared
+diffusion and dummies stay under the generator's control. The first block is a
+self-timed energy-injection start-up circuit for crystal oscillators, which
+runs from 1.2 V (1.1 V to 1.3 V, -40 C to 85 C).
+
+The cells built so far are listed in `signoff/primitives.toml`, and everything
+that is not built or not met yet is listed in `signoff/pending`.
+
+## Required tools
+
+| tool | used for |
+|---|---|
+| Magic | drawing the layouts with kusel, extraction |
+| netgen | LVS |
+| xschem | schematics and their netlists |
+| ngspice | the benches |
+| KLayout | DRC with the PDK's deck |
+| tclsh | the project's tests |
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners and mismatch |
+
+The sky130A PDK must be installed under `$PDK_ROOT`.
+
+## Build and sign off
+
+On a fresh machine two commands are needed:
+
+    make         # draws every layout, netlists every schematic, then signs off
+    make test    # runs the project's own tests
+
+`make` runs `signoff run` on `signoff/primitives.toml` and
+`signoff/injector.toml`. `make release` runs `signoff/injector_full.toml` with
+`--release`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failure is on the pending list, which is what CI accepts
+while the design is being built. `.ci/run` installs what is missing and runs
+both commands.
+
+## Opening a cell
+
+After `make`, the layout of a cell is in `build/mag` and can be opened in Magic
+with the PDK's start-up file:
+
+    cd build/mag
+    magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cc_pair_tc
+
+The schematic opens in xschem with the PDK's xschemrc:
+
+    XSCHEM_USER_LIBRARY_PATH=$PWD/cells xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc cells/cc_pair_tc/cc_pair_tc.sch
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `kusel/` | the Tcl package (`package require kusel` inside Magic) and its rules in `kusel/rules.tcl` |
+| `cells/NAME/` | schematic, symbol and layout script of each cell |
+| `benches/` | ngspice testbenches that signoff runs |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the project's own code, with their inputs in `tests/cases/` |
+| `doc/` | user guide and design review |
+| `build/` | everything generated; never committed |
