@@ -52,7 +52,7 @@ foreach entry $scripts {
                 incr failed
                 puts $line
             }
-        } elseif {[regexp {^(==|  )} $line]} {
+        } elseif {[regexp {^(==|  \S)} $line]} {
             puts $line
         }
     }
