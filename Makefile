@@ -1,7 +1,7 @@
 # kusel build and sign-off
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PRIMITIVE_CELLS = cc_pair_tc
+PRIMITIVE_CELLS = cc_pair_tc guard_ring_tc
 CELLS = $(PRIMITIVE_CELLS)
 KUSEL = $(wildcard kusel/*.tcl)
 

@@ -220,7 +220,7 @@ proc kusel::diff_pair {args} {
         kusel::fail diff_pair "-w $w um is under the $w_rails um that the three rails over each row need"
     }
 
-    # set out the two rows
+    # set out the rows
     set rows {{A B B A} {B A A B}}
     set bar_reach [expr {[kusel::rule poly_endcap] + [kusel::rule poly_space] + [kusel::rule licon] + 2 * [kusel::rule poly_licon]}]
     set row_gap [expr {2 * $bar_reach + 0.3}]
@@ -240,8 +240,11 @@ proc kusel::diff_pair {args} {
         lappend placed [kusel::mos_row -type $type -w $w -l $l -nf [expr {4 * $nf}] -x $x -y $row_y -gates $gates -sd $sd]
     }
     lassign $placed upper lower
-    set bbox [kusel::bounds [list [dict get $upper bbox] [dict get $lower bbox]]]
-    lassign $bbox left bottom right top
+    set boxes {}
+    foreach row $placed {
+        lappend boxes [dict get $row bbox]
+    }
+    lassign [kusel::bounds $boxes] left bottom right top
 
     # join the inner gb bars and bring gb out on the right
     lassign [dict get $upper bars gb] a0 a1 a2 a3
@@ -284,13 +287,22 @@ proc kusel::diff_pair {args} {
         lassign [dict get $rails $net] high low
         set column [list $c0 [lindex $low 1] $c1 [lindex $high 3]]
         kusel::paint metal3 {*}$column
-        foreach rail [list $high $low] {
+        foreach rail [dict get $rails $net] {
             kusel::via2 $middle [expr {([lindex $rail 1] + [lindex $rail 3]) / 2.0}]
         }
         dict set pins $net $column
     }
 
-    set fingers [concat [dict get $upper fingers] [dict get $lower fingers]]
-    set bbox [kusel::bounds [list $bbox $ga_pin $gb_pin {*}[dict values $pins]]]
+    # double each source rail in metal 3, so that the source drop does not favour the outer units
+    set column [dict get $pins s]
+    foreach rail [dict get $rails s] {
+        lassign $rail r0 r1 r2 r3
+        kusel::paint metal3 $r0 $r1 [lindex $column 2] $r3
+        set half [expr {[kusel::rule via2] / 2.0}]
+        set middle [expr {($r1 + $r3) / 2.0}]
+        kusel::paint via2 [expr {$r0 + 0.1}] [expr {$middle - $half}] [expr {[lindex $column 0] - 0.1}] [expr {$middle + $half}]
+    }
+
+    set bbox [kusel::bounds [list [list $left $bottom $right $top] $ga_pin $gb_pin {*}[dict values $pins]]]
     return [dict create pins $pins bbox $bbox rows $placed]
 }
