@@ -4,8 +4,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PRIMITIVE_CELLS = cc_pair_tc guard_ring_tc
 CELLS = $(PRIMITIVE_CELLS)
 KUSEL = $(wildcard kusel/*.tcl)
+LAYOUT_CHECKS = cc_pair_tc:d1:d2 guard_ring_tc:d1:d2
 
-.PHONY: all layouts netlists signoff release test clean
+.PHONY: all layouts netlists signoff release test check-layout clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -29,8 +30,11 @@ signoff: layouts netlists
 release: layouts netlists
 	signoff run signoff/injector_full.toml --release
 
-test:
+test: check-layout
 	tclsh tests/all.tcl
+
+check-layout: layouts
+	CHECKS="$(LAYOUT_CHECKS)" $(MAGIC) cells/check.tcl </dev/null
 
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@ set magic [list magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) sky1
 # test scripts and the program that runs each
 set scripts [list \
     [list tests/parameters.tcl {*}$magic] \
+    [list tests/layout_checks.tcl {*}$magic] \
     [list tests/figures.tcl tclsh] \
     [list tests/servo.tcl tclsh]]
 

@@ -1,4 +1,4 @@
-# Pair bench servo tests
+# Offset bench servo tests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests lib figures.tcl]
@@ -18,8 +18,8 @@ proc slurp {path} {
     return $text
 }
 
-# Run the pair bench on the planted netlist and return the simulator output
-proc run_bench {name planted_mv bench_text} {
+# Run a bench on a planted netlist and return the simulator output
+proc run_bench {name planted_mv bench_text netlist} {
     global root folder
     set body [join [lrange [split $bench_text \n] 1 end] \n]
     set deck [join [list \
@@ -27,7 +27,7 @@ proc run_bench {name planted_mv bench_text} {
         ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
         ".temp 27" \
         ".param vdd=1.2" \
-        [slurp [file join $root tests cases pair_planted.spice]] \
+        [slurp [file join $root tests cases $netlist]] \
         ".param planted_mv=$planted_mv" \
         $body \
         ".end"] \n]
@@ -42,26 +42,28 @@ proc run_bench {name planted_mv bench_text} {
     return $output
 }
 
-set bench [slurp [file join $root benches pair.sp]]
-
-# planted offsets of each sign and none
-foreach {name planted} {plus_1mv 1 minus_1mv -1 zero 0} {
-    puts "  servo with $planted mV planted"
-    if {[catch {figure [run_bench $name $planted $bench] offset_mv} value]} {
-        puts "fail servo_$name: $value"
-    } elseif {abs($value - $planted) > 0.05} {
-        puts "fail servo_$name: read $value mV for $planted mV"
-    } else {
-        puts "pass servo_$name: read [format %.4f $value] mV"
+# planted offsets of each sign and none, in each offset bench
+foreach {bench netlist} {pair pair_planted.spice ring ring_planted.spice} {
+    set text [slurp [file join $root benches $bench.sp]]
+    foreach {name planted} {plus_1mv 1 minus_1mv -1 zero 0} {
+        puts "  $bench bench with $planted mV planted"
+        if {[catch {figure [run_bench ${bench}_$name $planted $text $netlist] offset_mv} value]} {
+            puts "fail ${bench}_servo_$name: $value"
+        } elseif {abs($value - $planted) > 0.05} {
+            puts "fail ${bench}_servo_$name: read $value mV for $planted mV"
+        } else {
+            puts "pass ${bench}_servo_$name: read [format %.4f $value] mV"
+        }
     }
 }
 
 # a bench without its servo output must not give a figure
-puts "  bench with the offset print removed"
-regsub -line {^print offset_mv$} $bench {} muted
-if {$muted eq $bench} {
+puts "  pair bench with the offset print removed"
+set text [slurp [file join $root benches pair.sp]]
+regsub -line {^print offset_mv$} $text {} muted
+if {$muted eq $text} {
     puts "fail servo_output_missing: the bench has no line 'print offset_mv' to remove"
-} elseif {[catch {figure [run_bench muted 1 $muted] offset_mv} value]} {
+} elseif {[catch {figure [run_bench muted 1 $muted pair_planted.spice] offset_mv} value]} {
     puts "pass servo_output_missing: $value"
 } else {
     puts "fail servo_output_missing: read $value from a bench that prints nothing"

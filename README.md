@@ -30,11 +30,12 @@ The sky130A PDK must be installed under `$PDK_ROOT`.
 On a fresh machine two commands are needed:
 
     make         # draws every layout, netlists every schematic, then signs off
-    make test    # runs the project's own tests
+    make test    # runs the layout checks and the project's own tests
 
 `make` runs `signoff run` on `signoff/primitives.toml` and
 `signoff/injector.toml`. `make release` runs `signoff/injector_full.toml` with
-`--release`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+`--release`. `make check-layout` runs the guard-ring and centroid checks of
+`kusel/check.tcl` on the test cells. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure is on the pending list, which is what CI accepts
 while the design is being built. `.ci/run` installs what is missing and runs
 both commands.
