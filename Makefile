@@ -1,10 +1,10 @@
 # kusel build and sign-off
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PRIMITIVE_CELLS = cc_pair_tc guard_ring_tc
+PRIMITIVE_CELLS = cc_pair_tc guard_ring_tc mirror_tc switch_array_tc
 CELLS = $(PRIMITIVE_CELLS)
 KUSEL = $(wildcard kusel/*.tcl)
-LAYOUT_CHECKS = cc_pair_tc:d1:d2 guard_ring_tc:d1:d2
+LAYOUT_CHECKS = cc_pair_tc:d1:d2 guard_ring_tc:d1:d2 mirror_tc:din:dout switch_array_tc
 
 .PHONY: all layouts netlists signoff release test check-layout clean
 .DELETE_ON_ERROR:

@@ -5,17 +5,28 @@ lappend auto_path [file join $root kusel]
 package require kusel
 cd $root
 
-# Each entry is a cell and the two drain nets whose centroids must agree
+# Each entry is a cell, for the guard-ring check, and the two drain nets
+# whose centroids must agree where the centroid check applies
 if {![info exists ::env(CHECKS)] || $::env(CHECKS) eq ""} {
-    puts stderr "check: set CHECKS to entries of the form cell:net_a:net_b"
+    puts stderr "check: set CHECKS to entries of the form cell or cell:net_a:net_b"
     exit 1
 }
 
 set failures 0
 foreach entry $::env(CHECKS) {
-    lassign [split $entry :] cell net_a net_b
+    set fields [split $entry :]
+    if {[llength $fields] ni {1 3}} {
+        puts "check: cannot read the entry $entry"
+        incr failures
+        continue
+    }
+    lassign $fields cell net_a net_b
     puts "check $cell"
-    foreach call [list [list kusel::check_guard_ring $cell] [list kusel::check_centroid $cell $net_a $net_b]] {
+    set calls [list [list kusel::check_guard_ring $cell]]
+    if {[llength $fields] == 3} {
+        lappend calls [list kusel::check_centroid $cell $net_a $net_b]
+    }
+    foreach call $calls {
         if {[catch $call message]} {
             puts "check $cell: FAIL [lindex $call 0]: $message"
             incr failures

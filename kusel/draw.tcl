@@ -80,27 +80,55 @@ proc kusel::bounds {boxes} {
     return [list $x0 $y0 $x1 $y1]
 }
 
-# Draw a via 1 centred on a point
+# Draw a via 1 centred on a point, moved onto the grid first so that the via
+# keeps its full size
 proc kusel::via1 {x y} {
+    set x [kusel::snap $x]
+    set y [kusel::snap $y]
     set half [expr {[kusel::rule via1] / 2.0}]
     kusel::paint via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Draw a via 2 centred on a point
+# Draw a via 2 centred on a point, moved onto the grid first
 proc kusel::via2 {x y} {
+    set x [kusel::snap $x]
+    set y [kusel::snap $y]
     set half [expr {[kusel::rule via2] / 2.0}]
     kusel::paint via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Draw a metal 2 rail and join it to every strap of its net
+# Draw a column of via 2 cuts centred on x over the height of a rail
+proc kusel::via2_column {x y0 y1} {
+    set x [kusel::snap $x]
+    set half [expr {[kusel::rule via2] / 2.0}]
+    set middle [kusel::snap [expr {($y0 + $y1) / 2.0}]]
+    set reach [expr {max($half, ($y1 - $y0) / 2.0 - [kusel::rule via2_end] - 0.03)}]
+    kusel::paint via2 [expr {$x - $half}] [expr {$middle - $reach}] [expr {$x + $half}] [expr {$middle + $reach}]
+}
+
+# Draw a metal 2 rail and join it to every strap of its net, with as many
+# via 1 cuts as the rail's height takes
 proc kusel::rail {net x0 y0 x1 y1 straps} {
     kusel::paint metal2 $x0 $y0 $x1 $y1
-    set middle [expr {($y0 + $y1) / 2.0}]
+    set half [expr {[kusel::rule via1] / 2.0}]
+    set margin [expr {([kusel::rule via1_end] + 0.03)}]
+    set middle [kusel::snap [expr {($y0 + $y1) / 2.0}]]
+    set reach [expr {max($half, ($y1 - $y0) / 2.0 - $margin)}]
     foreach strap $straps {
         lassign $strap strap_net a0 b0 a1 b1
         if {$strap_net eq $net && $b0 <= $y0 && $b1 >= $y1} {
-            kusel::via1 [expr {($a0 + $a1) / 2.0}] $middle
+            set centre [expr {($a0 + $a1) / 2.0}]
+            kusel::paint via1 [expr {$centre - $half}] [expr {$middle - $reach}] [expr {$centre + $half}] [expr {$middle + $reach}]
         }
     }
     return [list $x0 $y0 $x1 $y1]
+}
+
+# Return the whole numbers from 0 below a count
+proc kusel::range {count} {
+    set numbers {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend numbers $i
+    }
+    return $numbers
 }

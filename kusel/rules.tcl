@@ -18,6 +18,7 @@ namespace eval kusel::rules {
     # diffusion and taps
     variable sd_min 0.25
     variable diff_tap_space 0.27
+    variable island_space 0.3
     variable tap_licon 0.12
 
     # local interconnect contacts
@@ -54,6 +55,14 @@ namespace eval kusel::rules {
     variable via2_end 0.045
     variable m3_width 0.3
     variable m3_space 0.3
+
+    variable m3_area 0.24
+
+    # rails over a row and the columns that join them
+    variable rail_height 0.5
+    variable rail_space 0.3
+    variable column_pitch 0.8
+    variable column_width 0.4
 
     # n-well
     variable nwell_pdiff 0.18

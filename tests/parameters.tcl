@@ -50,6 +50,22 @@ accepts pair_w_at_rails {kusel::diff_pair -w 2.7 -l 0.35 -nf 2 -y 20}
 refuses pair_l_under_minimum -l {kusel::diff_pair -l 0.345}
 refuses pair_pfet_w_under_minimum -w {kusel::diff_pair -type pfetlvt -w 0.4}
 
+puts "  mirror"
+refuses mirror_ratio_zero -ratio {kusel::mirror -ratio 0}
+refuses mirror_ratio_over -ratio {kusel::mirror -ratio 9}
+accepts mirror_ratio_at_largest {kusel::mirror -w 2.7 -l 0.35 -nf 2 -ratio 8 -y 40}
+refuses mirror_odd_unit -nf {kusel::mirror -nf 3}
+refuses mirror_w_under_rails -w {kusel::mirror -w 2.695}
+refuses mirror_l_under_minimum -l {kusel::mirror -l 0.345}
+
+puts "  switch_array"
+refuses array_w_under_rails -w {kusel::switch_array -w 1.895}
+accepts array_w_at_rails {kusel::switch_array -w 1.9 -l 0.35 -y 60}
+refuses array_l_under_minimum -l {kusel::switch_array -l 0.345}
+refuses array_unknown_option -nf {kusel::switch_array -nf 2}
+refuses row_dummies_flag -dummies {kusel::mos_row -dummies 2}
+refuses row_gate_straps -gate_straps {kusel::mos_row -gate_straps rings}
+
 puts "  guard_ring"
 refuses ring_type -type {kusel::guard_ring -type nwell}
 refuses ring_box_short -box {kusel::guard_ring -box {0 0 1}}
