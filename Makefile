@@ -30,7 +30,7 @@ signoff: layouts netlists
 release: layouts netlists
 	signoff run signoff/injector_full.toml --release
 
-test: check-layout
+test: check-layout netlists
 	tclsh tests/all.tcl
 
 check-layout: layouts

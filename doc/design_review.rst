@@ -9,11 +9,10 @@ table below holds the failing cases that the design review of the plan found
 in this design, and one case from a second review of the plan. Each row gives
 the severity, the case, the change made to the design and the test or run that
 covers the case in this repository. You should read the last column as the
-state of the repository today. It contains only the first cell of the
-primitive set (the common-centroid pair test cell ``cc_pair_tc`` with its
-extracted offset bench ``pair``, run by signoff), so none of the cases is
-covered yet, and each row names the test that will cover it once the part
-exists.
+state of the repository today. It contains the primitive set (the pair,
+guard-ring, mirror and switch-array test cells with their extracted benches)
+but none of the injector, so none of the cases is covered yet, and each row
+names the test that will cover it once the part exists.
 
 Findings
 --------

@@ -9,7 +9,8 @@ set scripts [list \
     [list tests/parameters.tcl {*}$magic] \
     [list tests/layout_checks.tcl {*}$magic] \
     [list tests/figures.tcl tclsh] \
-    [list tests/servo.tcl tclsh]]
+    [list tests/benches.tcl tclsh] \
+    [list tests/array_hand.tcl tclsh]]
 
 # Read the misses that the pending list keeps open
 proc listed_misses {} {

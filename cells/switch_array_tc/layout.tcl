@@ -3,7 +3,7 @@
 package require kusel
 
 # array of 31 units of about 2.5 kohm, long enough that 30 units off leak little at ff and 85 C
-set array [kusel::switch_array -w 6.6 -l 0.7]
+set array [kusel::switch_array -w 5.8 -l 0.7]
 lassign [dict get $array pins ks] k0 k1 k2 k3
 
 # Kelvin pass switch below the tap, so that the tap reaches its own pin

@@ -19,7 +19,7 @@ C {devices/iopin.sym} 1240 -360 0 0 {name=p10 lab=vnw}
 C {devices/iopin.sym} 1360 -360 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=M1
 L=0.7
-W=6.6
+W=5.8
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 180 -200 0 0 {name=l3 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l4 sig_type=std_logic lab=vnw}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M2
 L=0.7
-W=13.2
+W=11.6
 nf=2
 mult=1
 model=pfet_01v8_lvt
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 380 -200 0 0 {name=l7 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l8 sig_type=std_logic lab=vnw}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M3
 L=0.7
-W=26.4
+W=23.2
 nf=4
 mult=1
 model=pfet_01v8_lvt
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 580 -200 0 0 {name=l11 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l12 sig_type=std_logic lab=vnw}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=M4
 L=0.7
-W=52.8
+W=46.4
 nf=8
 mult=1
 model=pfet_01v8_lvt
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 780 -200 0 0 {name=l15 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l16 sig_type=std_logic lab=vnw}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M5
 L=0.7
-W=105.6
+W=92.8
 nf=16
 mult=1
 model=pfet_01v8_lvt
