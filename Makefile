@@ -6,7 +6,7 @@ CELLS = $(PRIMITIVE_CELLS)
 KUSEL = $(wildcard kusel/*.tcl)
 LAYOUT_CHECKS = cc_pair_tc:d1:d2 guard_ring_tc:d1:d2 mirror_tc:din:dout switch_array_tc
 
-.PHONY: all layouts netlists signoff release test check-layout clean
+.PHONY: all layouts netlists signoff release test check-layout analysis clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -32,6 +32,9 @@ release: layouts netlists
 
 test: check-layout netlists
 	tclsh tests/all.tcl
+
+analysis:
+	tclsh analysis/injection.tcl
 
 check-layout: layouts
 	CHECKS="$(LAYOUT_CHECKS)" $(MAGIC) cells/check.tcl </dev/null

@@ -10,7 +10,9 @@ set scripts [list \
     [list tests/layout_checks.tcl {*}$magic] \
     [list tests/figures.tcl tclsh] \
     [list tests/benches.tcl tclsh] \
-    [list tests/array_hand.tcl tclsh]]
+    [list tests/array_hand.tcl tclsh] \
+    [list tests/analysis.tcl tclsh] \
+    [list tests/analysis_sims.tcl tclsh]]
 
 # Read the misses that the pending list keeps open
 proc listed_misses {} {
