@@ -296,6 +296,25 @@ foreach crystal $crystals {
 }
 say
 
+# overdrive that the comparator sees in the loop
+set comparator_budget [dict get $delays comparator]
+say [format "Comparator overdrive in the loop, %.1f ns after the switch current crosses zero, 1.1 V, nominal resistance" [expr {$comparator_budget * 1e9}]]
+foreach crystal $crystals {
+    set name [dict get $crystal name]
+    set im [injection::kick_current $crystal 1.1]
+    set start_r [expr {$unit_ohm / [dict get $chosen $name start]}]
+    lassign [injection::overdrive $crystal $start_r $im 1.1 $comparator_budget] crossing start_drive
+    set theta [injection::loop_phase $crystal $start_r $loop_delay]
+    set grown [injection::grown_current $crystal 1.1 $im $theta [dict get $chosen $name count]]
+    set flip_step [expr {1.1 * (1 + [dict get $crystal cp] / [dict get $crystal ctot])}]
+    set run_r [expr {$unit_ohm / [dict get $chosen $name run]}]
+    lassign [injection::overdrive $crystal $run_r $grown $flip_step $comparator_budget] run_crossing run_drive
+    say [format "  %-6s kick with the start code: %.3f mV (crossing at %.2f ns); first run cycle: %.2f mV" \
+        $name [expr {$start_drive * 1e3}] [expr {$crossing * 1e9}] [expr {$run_drive * 1e3}]]
+    dict set chosen $name overdrive $start_drive
+}
+say
+
 # energy
 say "Energy over 3.4 us at 1.3 V, term by term, in nJ"
 lassign [dict get $measured tt] tt_unit tt_nfet tt_cgg

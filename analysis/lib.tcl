@@ -204,3 +204,21 @@ proc injection::ripple {crystal charge load_tau rsw l r cd rd edges window steps
     }
     return $worst
 }
+
+# Time of the switch current's zero crossing after T/2, and the voltage across
+# the switch a given time later: the overdrive that the comparator has by then
+proc injection::overdrive {crystal r im step later} {
+    set period [dict get $crystal period]
+    set steps 20000
+    set previous [switch_current $crystal physical $r $im $step [expr {0.5 * $period}]]
+    for {set k 1} {$k <= $steps} {incr k} {
+        set t [expr {0.5 * $period + 0.5 * $period * $k / $steps}]
+        set value [switch_current $crystal physical $r $im $step $t]
+        if {$previous > 0 && $value <= 0} {
+            set after [switch_current $crystal physical $r $im $step [expr {$t + $later}]]
+            return [list $t [expr {-$r * $after}]]
+        }
+        set previous $value
+    }
+    error "the switch current does not cross zero in the second half period at $r ohm"
+}

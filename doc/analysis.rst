@@ -257,6 +257,33 @@ a reference (replica-biased gate drive) or a per-die trim of the start code.
      - 33.3 degrees (pull 0.21 % at 1 us)
      - 16.9 degrees (pull 0.34 % at 1 us)
 
+Comparator in the loop
+----------------------
+
+Near the decision the voltage across the sense switch moves slowly, so the
+comparator sees a ramp rather than a step. The analysis takes the switch
+current of equation (4) in the physical form at 1.1 V and the nominal
+resistance, finds its zero crossing, and gives the voltage across the switch
+0.5 ns later, the comparator's share of the loop delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Overdrive 0.5 ns after the crossing
+     - 50 MHz
+     - 14.318 MHz
+   * - kick, start code
+     - 0.081 mV
+     - 0.040 mV
+   * - first cycle after the code step
+     - 2.04 mV
+     - 0.51 mV
+
+The kick is the hardest case. The comparator must respond within its 0.5 ns
+share to a ramp that has reached well under 0.1 mV, which calls for a large
+gain ahead of the inverter chain. The comparator's ``delay_loop_ns`` figure is
+taken at the kick's overdrive of each crystal.
+
 Energy
 ------
 
