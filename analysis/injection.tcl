@@ -285,7 +285,7 @@ foreach crystal $crystals {
     dict set chosen $name blank [expr {[dict get $crystal period] / 8}]
     say [format "  %-6s run: phase limit %.1f deg for %.1f %% pull at 1 us; run code %d allows %.0f mV from %d decisions" \
         $name [expr {$theta_limit * 180 / $injection::pi}] [expr {$period_limit * 100}] $run [expr {$spec_offset * 1e3}] $first]
-    say [format "  %-6s chosen: start code %d (%.0f ohm), run code %d (%.0f ohm), count %d (step at %.2f us), blanking %.2f ns" \
+    say [format "  %-6s proposal: start code %d (%.0f ohm), run code %d (%.0f ohm), count %d (step at %.2f us), blanking %.2f ns" \
         $name $start $start_r $run [expr {$unit_ohm / $run}] $count [expr {$count * $half * 1e6}] [expr {[dict get $chosen $name blank] * 1e9}]]
     say [format "  %-6s loop phase: start %.1f deg (growth cos %.2f), run %.1f deg (growth cos %.2f, pull %.3f %% at 1 us), high end of the spread" \
         $name [expr {$theta_start * 180 / $injection::pi}] [expr {cos($theta_start)}] [expr {$theta_run * 180 / $injection::pi}] \
@@ -377,7 +377,7 @@ say [format "  chosen: %.2f nF in series with %.2f ohm (sqrt of L/C for %.0f nH)
 say
 
 # summary for the control
-say "Control parameters"
+say "Control parameters that the analysis proposes (the behavioural loop of tests/cases/loop_*.sp sets the final ones)"
 foreach crystal $crystals {
     set name [dict get $crystal name]
     dict with chosen $name {

@@ -232,6 +232,43 @@ one at 14.318 MHz, so the drawn comparator must reach its design target of
 1 mV at 1 sigma, and a wider spread calls for an array resistance that tracks
 a reference (replica-biased gate drive) or a per-die trim of the start code.
 
+The analysis proposes, for 50 MHz, start code 16 (156 ohm), run code 31
+(81 ohm) after 34 decisions, and for 14.318 MHz, start code 4 (625 ohm), run
+code 10 (250 ohm) after 18 decisions, each with a blanking time of T/8. Its
+loop phase at the high end of the spread is 46.0 degrees at the start and 33.3
+degrees in the run at 50 MHz (pull 0.21 % at 1 us), and 32.7 and 16.9 degrees
+at 14.318 MHz (pull 0.34 %).
+
+Behavioural loop
+----------------
+
+``benches/model/loop_ideal.sp`` closes the loop around the real crystal models
+(``benches/lib/crystals.lib``, with 2 nH and 1 pF on each pin and the supply
+network) with ideal switches of the chosen resistances, a comparator with a
+fixed offset and a 0.5 ns delay, 0.3 ns of non-overlap and drivers, and the
+XSPICE control (``benches/lib/inj_ctrl.cir``). It prints ``growth_pct``,
+``period_err_pct`` and ``energy_nj`` as the start benches will. The quench is
+not modelled. ``tests/loop.tcl`` runs the eight cases of ``tests/cases/loop_*``:
+both crystals at 1.1 V and Rm = 125 ohm, at the two ends of the measured
+spread and with +3 mV and -3 mV of offset, which set the offset latch each way.
+
+The analysis's proposal does not hold in the loop. At 50 MHz and the low end
+of the spread the step to 69 ohm after 34 decisions turns the loop into a
+relaxation oscillator (growth 8.6 %, period error 68 %). At 14.318 MHz the
+loop stalls at the low end and pulls the period by 0.62 % at the high end.
+Equation (6) does not see either effect, so the count and the run code were
+searched in the loop itself, in sweeps of about 130 sets of the case decks at
+the measured spread that were run during design and are not kept in the
+repository. The passing sets form narrow islands:
+
+* At 50 MHz, start code 17 and run code 31 pass at both ends with a step after
+  66 to 70 decisions. Steps after 34 to 60 decisions relax at the low end of the
+  spread, and smaller units than 2500 ohm relax there too.
+* At 14.318 MHz, start code 4 passes only with a late step. With the step
+  after 25 decisions run code 18 passes, after 27 decisions run codes 20 and 22
+  pass, and counts in between stall at the low end or pull the period past
+  0.5 % at the high end.
+
 .. list-table::
    :header-rows: 1
 
@@ -239,23 +276,76 @@ a reference (replica-biased gate drive) or a per-die trim of the start code.
      - 50 MHz
      - 14.318 MHz
    * - start code
-     - 16 (156 ohm)
+     - 17 (147 ohm)
      - 4 (625 ohm)
    * - run code
      - 31 (81 ohm)
-     - 10 (250 ohm)
+     - 22 (114 ohm)
    * - count of decisions
-     - 34 (step at 0.34 us)
-     - 18 (step at 0.63 us)
-   * - blanking (T/8)
-     - 2.50 ns
-     - 8.73 ns
-   * - loop phase at the start, high end of the spread
-     - 46.0 degrees (cos 0.70)
-     - 32.7 degrees (cos 0.84)
-   * - loop phase in the run, high end of the spread
-     - 33.3 degrees (pull 0.21 % at 1 us)
-     - 16.9 degrees (pull 0.34 % at 1 us)
+     - 68 (step at 0.68 us)
+     - 27 (step at 0.94 us)
+   * - blanking
+     - 2.5 ns
+     - 12.5 ns
+   * - unit resistance
+     - 2500 ohm
+     - 2500 ohm
+
+These are the figures of ``tclsh tests/loop.tcl`` (run by ``make test``) with
+the chosen parameters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Growth
+     - Period error
+     - Energy
+   * - 50 MHz, spread x0.854, +3 mV / -3 mV
+     - 70.2 %
+     - 0.300 / 0.250 %
+     - 6.53 nJ
+   * - 50 MHz, spread x1.545, +3 mV / -3 mV
+     - 53.7 %
+     - 0.480 %
+     - 5.87 nJ
+   * - 14.318 MHz, spread x0.854, +3 mV / -3 mV
+     - 84.7 %
+     - 0.404 / 0.394 %
+     - 1.43 nJ
+   * - 14.318 MHz, spread x1.545, +3 mV / -3 mV
+     - 85.3 %
+     - 0.467 %
+     - 1.35 nJ
+
+The margins are thin. At 50 MHz the period error at the high end of the
+spread is 0.48 % against 0.5 %, and at 14.318 MHz the step comes at 0.94 us,
+close to the 1 us from which the period row counts. With the spread measured
+here the design needs the change that the design review names for a window
+narrower than the spread: an array resistance that tracks a reference
+(replica-biased gate drive), or a per-die trim of the codes. The energy in the
+loop stays well under the hand figures, because the loop leaves out the
+switch gates, the comparator and the quench.
+
+Control
+-------
+
+``benches/lib/inj_ctrl.cir`` holds the control as XSPICE digital models, with
+every delay set to a figure for logic that could be built (20 ps a bridge,
+40 ps an XOR or gate, 80 ps a flip-flop). The offset phase lasts 80 ns with EN
+low and OFS high. At the fall of OFS a flip-flop latches the inverse of CMP as
+SWAP, so that the threshold lies below VDD, and the same latched bit drives the
+detection XOR. EN then rises with PH at 1 and SEL at the start code. Each
+rising edge of CMP XOR SWAP toggles PH, unless it comes within the blanking
+time after the previous PH edge, in which case it is dropped. After the count
+of PH edges SEL steps to the run code, and EN falls 3.4 us after it rose. The
+timing of OFS and EN comes from sources in the netlist, because there is no
+on-chip timer yet.
+
+``tests/control.tcl`` measures the delay from a CMP edge to the PH edge as
+150.5 ps for both latch states, within the control's 0.2 ns share of the loop
+budget, and checks the sequence, the latch in both states, the blanking and
+the code step.
 
 Comparator in the loop
 ----------------------
@@ -282,7 +372,8 @@ resistance, finds its zero crossing, and gives the voltage across the switch
 The kick is the hardest case. The comparator must respond within its 0.5 ns
 share to a ramp that has reached well under 0.1 mV, which calls for a large
 gain ahead of the inverter chain. The comparator's ``delay_loop_ns`` figure is
-taken at the kick's overdrive of each crystal.
+taken at the kick's overdrive of each crystal, which the analysis computes for
+its own proposed start codes (16 and 4).
 
 Energy
 ------

@@ -9,10 +9,10 @@ table below holds the failing cases that the design review of the plan found
 in this design, and one case from a second review of the plan. Each row gives
 the severity, the case, the change made to the design and the test or run that
 covers the case in this repository. You should read the last column as the
-state of the repository today. It contains the primitive set (the pair,
-guard-ring, mirror and switch-array test cells with their extracted benches)
-but none of the injector, so none of the cases is covered yet, and each row
-names the test that will cover it once the part exists.
+state of the repository today. It contains the primitive set, the hand
+analysis, the XSPICE control and a behavioural loop, but none of the
+injector's circuits, so the rows name what covers each case now and what will
+cover it once the part exists.
 
 Findings
 --------
@@ -37,9 +37,10 @@ Findings
        θ = atan(ω Rsw Ctot) + ω (Tcomp + Tctrl + Tnonoverlap + Tdrv). The
        period row needs θ below 57° at 50 MHz and below 24° at 14.318 MHz
        by 1 us. The loop delay target is about 1 ns.
-     - Not covered yet: the loop phase in the analysis code (growth as
-       cos θ, pull as tan θ / (ω t)) checked against the behavioural model,
-       and then the start benches once the injector exists.
+     - The loop phase, growth and period pull of ``make analysis``, and the
+       eight cases of ``tests/loop.tcl`` in the behavioural loop (growth and
+       period rows at both ends of the spread). The start benches follow
+       once the injector exists.
    * - 2
      - Blocker
      - No fixed sense code meets growth, period and a 3-sigma offset over the
@@ -56,9 +57,10 @@ Findings
        array is made to track a reference (replica-biased gate drive), or the
        code becomes a per-die trim that the bench emulates and the datasheet
        states.
-     - Not covered yet: the window table of the analysis code, and the start
-       benches at every corner with Rm at 25 and 125 ohm once the injector
-       exists.
+     - The code window of ``make analysis`` over the spread measured at the
+       CI corners, and ``tests/loop.tcl``, which confirms the start code, run
+       code and count of each crystal at both ends of that spread. The start
+       benches at every corner follow once the injector exists.
    * - 3
      - Blocker
      - With both inputs at VDD and diode-connected PMOS loads, the input pair
@@ -83,9 +85,9 @@ Findings
        flip-flop on the detection edge (CMP XOR SWAP) only, blanked until the
        input matrix has switched and during the quench pulse. The planted
        fault inverts the one latched bit that feeds both uses.
-     - Not covered yet: start cases with a forced offset of each sign, in
-       which both latch states must start, and the ``growth_mc`` row, once
-       the control and the injector exist.
+     - The cases of ``tests/loop.tcl`` with +3 mV and -3 mV of offset, which
+       set the latch each way, and the latch checks of ``tests/control.tcl``.
+       The ``growth_mc`` row follows once the injector exists.
    * - 5
      - Major
      - The XSPICE models with their default delays add 3.5 ns to 4.5 ns
@@ -94,8 +96,8 @@ Findings
        budgeted figure for logic that could be built, and the loop budget has
        a line for the control. The delay from a CMP edge to the bridge gates
        is measured once.
-     - Not covered yet: the measurement of that delay in the control's own
-       test, once the control exists.
+     - ``tests/control.tcl``, which measures 150.5 ps from a CMP edge to the
+       PH edge against the control's 0.2 ns share.
    * - 6
      - Major
      - The nfet_03v3_nvt quench has VT near -0.18 V. At the low node (gate
@@ -133,9 +135,9 @@ Findings
        energy, and the comparator current is budgeted together with its
        delay. Where the margin stays under 1 nJ, the charge-recycling switch
        becomes part of the design instead of a route to the stretch row.
-     - Not covered yet: the ``energy_50`` and ``energy_14`` rows and the
-       energy table of the analysis code, once the injector and the analysis
-       exist.
+     - The energy table of ``make analysis``, which puts the 50 MHz margin
+       at 0.57 nJ and so brings in the charge-recycling switch. The
+       ``energy_50`` and ``energy_14`` rows follow once the injector exists.
    * - 9
      - Major
      - ``make`` ran every configuration, so CI ran injector_full with 600
@@ -156,8 +158,10 @@ Findings
        the printed form and 286 ohm with the physical one.
      - The analysis solves both forms, states which one the design uses, and
        compares each with an ngspice run of the one-switch model.
-     - Not covered yet: the tests of the analysis code, once the analysis
-       exists.
+     - ``tests/analysis_sims.tcl``: at the physical form's Rmax the
+       one-switch model crosses zero at 3T/4 minus the delay (14.000 ns
+       against 14.000 ns), and at the printed form's it crosses at
+       13.602 ns.
    * - 11
      - Blocker, because the start stalls
      - From the second review of the plan. EN low turns every switch off and

@@ -12,7 +12,9 @@ set scripts [list \
     [list tests/benches.tcl tclsh] \
     [list tests/array_hand.tcl tclsh] \
     [list tests/analysis.tcl tclsh] \
-    [list tests/analysis_sims.tcl tclsh]]
+    [list tests/analysis_sims.tcl tclsh] \
+    [list tests/control.tcl tclsh] \
+    [list tests/loop.tcl tclsh]]
 
 # Read the misses that the pending list keeps open
 proc listed_misses {} {

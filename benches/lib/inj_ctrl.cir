@@ -1,0 +1,154 @@
+* Injector control
+
+* CMP is high when the comparator's + input is above its - input. The + input
+* is the on-side node and the - input the Kelvin VDD while SWAP is low, and
+* the two are exchanged while SWAP is high. SWAP latches NOT CMP at the end of
+* OFS, so the decision threshold always lies below VDD, and the detection edge
+* is the rising edge of CMP XOR SWAP.
+
+.subckt inj_ctrl cmp en ph ofs swap sel0 sel1 sel2 sel3 sel4 qen vdd vss
++ start_code=16 run_code=31 count=60 blank=2n offset_time=80n inject_time=3.4u
++ settle=2n
+
+* delay budget, CMP edge to PH edge
+.param control_budget=0.2n
+.param t_adc=20p
+.param t_xor=40p
+.param t_ff=80p
+.param t_dac=20p
+
+* The flip-flops add the rise or fall delay to the clock delay, so t_ff is
+* split between the two.
+.param t_ff_edge=20p
+
+* logic off the decision path
+.param t_and=40p
+.param t_inv=20p
+.param t_or=40p
+.param c_in=2f
+
+* code bits
+.param start_bit0={start_code - 2*floor(start_code/2)}
+.param start_bit1={floor(start_code/2) - 2*floor(start_code/4)}
+.param start_bit2={floor(start_code/4) - 2*floor(start_code/8)}
+.param start_bit3={floor(start_code/8) - 2*floor(start_code/16)}
+.param start_bit4={floor(start_code/16) - 2*floor(start_code/32)}
+.param run_bit0={run_code - 2*floor(run_code/2)}
+.param run_bit1={floor(run_code/2) - 2*floor(run_code/4)}
+.param run_bit2={floor(run_code/4) - 2*floor(run_code/8)}
+.param run_bit3={floor(run_code/8) - 2*floor(run_code/16)}
+.param run_bit4={floor(run_code/16) - 2*floor(run_code/32)}
+
+* models
+.model ctrl_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay={t_adc} fall_delay={t_adc})
+.model ctrl_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load={c_in}
++ t_rise={t_dac} t_fall={t_dac})
+.model ctrl_inv d_inverter(rise_delay={t_inv} fall_delay={t_inv} input_load={c_in})
+.model ctrl_xor d_xor(rise_delay={t_xor} fall_delay={t_xor} input_load={c_in})
+.model ctrl_and d_and(rise_delay={t_and} fall_delay={t_and} input_load={c_in})
+.model ctrl_or d_or(rise_delay={t_or} fall_delay={t_or} input_load={c_in})
+.model ctrl_blank d_buffer(rise_delay={blank} fall_delay={blank} input_load={c_in})
+.model ctrl_latch d_dff(clk_delay={t_ff - t_ff_edge} set_delay={t_ff - t_ff_edge}
++ reset_delay={t_ff - t_ff_edge} ic=0
++ rise_delay={t_ff_edge} fall_delay={t_ff_edge} data_load={c_in} clk_load={c_in}
++ set_load={c_in} reset_load={c_in})
+.model ctrl_toggle d_tff(clk_delay={t_ff - t_ff_edge} set_delay={t_ff - t_ff_edge}
++ reset_delay={t_ff - t_ff_edge} ic=1
++ rise_delay={t_ff_edge} fall_delay={t_ff_edge} t_load={c_in} clk_load={c_in}
++ set_load={c_in} reset_load={c_in})
+.model ctrl_count d_fdiv(div_factor=1000000 high_cycles={count} i_count=1
++ rise_delay={t_ff} fall_delay={t_ff} freq_in_load={c_in})
+
+* Time OFS and EN from sources, because there is no on-chip timer yet
+Vofs_timer ofs_timer 0 pwl(0 1 {offset_time} 1 {offset_time + 10p} 0)
+Ven_timer en_timer 0 pwl(0 0 {offset_time + settle} 0 {offset_time + settle + 10p} 1
++ {offset_time + settle + inject_time} 1 {offset_time + settle + inject_time + 10p} 0)
+
+* hold the code bits
+Vstart0 start0 0 {start_bit0}
+Vstart1 start1 0 {start_bit1}
+Vstart2 start2 0 {start_bit2}
+Vstart3 start3 0 {start_bit3}
+Vstart4 start4 0 {start_bit4}
+Vrun0 run0 0 {run_bit0}
+Vrun1 run1 0 {run_bit1}
+Vrun2 run2 0 {run_bit2}
+Vrun3 run3 0 {run_bit3}
+Vrun4 run4 0 {run_bit4}
+
+* Sense CMP against the middle of the rails
+Bcmp cmp_level 0 V = v(cmp) - 0.5*v(vdd) - 0.5*v(vss) + 0.5
+
+* bridge inputs
+Atimer [ofs_timer en_timer] [ofs_d en_d] ctrl_adc
+Acodes [start0 start1 start2 start3 start4 run0 run1 run2 run3 run4]
++ [start0_d start1_d start2_d start3_d start4_d run0_d run1_d run2_d run3_d run4_d] ctrl_adc
+Acmp [cmp_level] [cmp_d] ctrl_adc
+
+* latch the offset sign
+Aofs_inv ofs_d ofs_n ctrl_inv
+Acmp_inv cmp_d cmp_n ctrl_inv
+Aswap cmp_n ofs_n NULL NULL swap_d NULL ctrl_latch
+
+* detect
+Adetect [cmp_d swap_d] detect_d ctrl_xor
+
+* blank after each PH edge and after EN rises
+Aph_late ph_d ph_late ctrl_blank
+Aen_late en_d en_late ctrl_blank
+Ablanking [ph_d ph_late] blanking ctrl_xor
+Asteady blanking steady ctrl_inv
+Aarm [steady en_d en_late] armed ctrl_and
+
+* Toggle PH on a detection edge only while armed. An edge inside the blanking
+* time is dropped, so a detection that stays high past the blanking holds PH
+* until it falls and rises again, and the loop stalls if it never falls.
+Aphase armed detect_d NULL NULL ph_d NULL ctrl_toggle
+
+* count PH edges, then step to the run code
+Acount blanking start_phase ctrl_count
+Arun start_phase run_phase ctrl_inv
+
+* gate each code
+Apick_start0 [start0_d start_phase] pick_start0 ctrl_and
+Apick_start1 [start1_d start_phase] pick_start1 ctrl_and
+Apick_start2 [start2_d start_phase] pick_start2 ctrl_and
+Apick_start3 [start3_d start_phase] pick_start3 ctrl_and
+Apick_start4 [start4_d start_phase] pick_start4 ctrl_and
+Apick_run0 [run0_d run_phase] pick_run0 ctrl_and
+Apick_run1 [run1_d run_phase] pick_run1 ctrl_and
+Apick_run2 [run2_d run_phase] pick_run2 ctrl_and
+Apick_run3 [run3_d run_phase] pick_run3 ctrl_and
+Apick_run4 [run4_d run_phase] pick_run4 ctrl_and
+
+* Hold the bits that both codes share, because the mux alone glitches at the step
+Akeep0 [start0_d run0_d] keep0 ctrl_and
+Akeep1 [start1_d run1_d] keep1 ctrl_and
+Akeep2 [start2_d run2_d] keep2 ctrl_and
+Akeep3 [start3_d run3_d] keep3 ctrl_and
+Akeep4 [start4_d run4_d] keep4 ctrl_and
+
+* select the code
+Asel0 [pick_start0 pick_run0 keep0] sel0_d ctrl_or
+Asel1 [pick_start1 pick_run1 keep1] sel1_d ctrl_or
+Asel2 [pick_start2 pick_run2 keep2] sel2_d ctrl_or
+Asel3 [pick_start3 pick_run3 keep3] sel3_d ctrl_or
+Asel4 [pick_start4 pick_run4 keep4] sel4_d ctrl_or
+
+* bridge outputs
+Aoutputs [en_d ph_d ofs_d swap_d sel0_d sel1_d sel2_d sel3_d sel4_d en_d]
++ [en_level ph_level ofs_level swap_level sel0_level sel1_level sel2_level sel3_level
++ sel4_level qen_level] ctrl_dac
+
+* Drive the pins between the rails
+Ben en 0 V = v(vss) + v(en_level)*v(vdd, vss)
+Bph ph 0 V = v(vss) + v(ph_level)*v(vdd, vss)
+Bofs ofs 0 V = v(vss) + v(ofs_level)*v(vdd, vss)
+Bswap swap 0 V = v(vss) + v(swap_level)*v(vdd, vss)
+Bsel0 sel0 0 V = v(vss) + v(sel0_level)*v(vdd, vss)
+Bsel1 sel1 0 V = v(vss) + v(sel1_level)*v(vdd, vss)
+Bsel2 sel2 0 V = v(vss) + v(sel2_level)*v(vdd, vss)
+Bsel3 sel3 0 V = v(vss) + v(sel3_level)*v(vdd, vss)
+Bsel4 sel4 0 V = v(vss) + v(sel4_level)*v(vdd, vss)
+Bqen qen 0 V = v(vss) + v(qen_level)*v(vdd, vss)
+.ends inj_ctrl

@@ -1,0 +1,223 @@
+* Behavioural start-up loop
+
+.include ../lib/crystals.lib
+.include ../lib/inj_ctrl.cir
+
+* supply, and the crystal by its frequency in MHz (50 or 14)
+.param vdd=1.1
+.param crystal=50
+.param rm=125
+
+* control
+.param start_code=16 run_code=31 count=60 blank=2.5n
+.param offset_time=80n inject_time=3.4u settle=2n
+
+* bridge and comparator
+.param unit_r=2500 spread=1 rground=10 gleak=1n
+.param offset=0 tcomp=0.5n tnonoverlap=0.1n tdrv=0.2n
+.param sharpness=20u cdecouple=100p cpin=0.5p csubstrate=10p tedge=20p
+
+* crystal constants for the figures
+.param motional_l={crystal == 14 ? 9.076m : 1.18m}
+.param series_f={crystal == 14 ? 14.318e6 : 50e6}
+
+* time steps
+.param tstop={offset_time + settle + inject_time + 20n}
+.param tmax={0.0025/series_f}
+
+* supply
+Vsupply vdd_source 0 {vdd}
+Xsupply vdd_source 0 vdd vss supply
+
+* Damp the decoupling with a series resistance of sqrt(L/C) of the supply
+* network, because an undamped one rings across the sense switch.
+Cdecouple vdd decouple {cdecouple}
+Rdecouple decouple vss {sqrt(4n/cdecouple)}
+
+* Tie the block ground to the board through the substrate, because nodes that
+* reach ground only through inductors make the trapezoidal rule ring.
+Csubstrate vss 0 {csubstrate}
+
+* Pick the crystal with .if, because a subcircuit name cannot be a parameter
+.if (crystal == 14)
+Xcrystal xa xb 0 crystal14 rm={rm}
+.else
+Xcrystal xa xb 0 crystal50 rm={rm}
+.endif
+
+* control
+Xcontrol cmp en ph ofs swap sel0 sel1 sel2 sel3 sel4 qen vdd vss inj_ctrl
++ start_code={start_code} run_code={run_code} count={count} blank={blank}
++ offset_time={offset_time} inject_time={inject_time} settle={settle}
+
+* normalize the control pins
+Ben_norm en_norm 0 V = v(en, vss)/v(vdd, vss)
+Bph_norm ph_norm 0 V = v(ph, vss)/v(vdd, vss)
+Bofs_norm ofs_norm 0 V = v(ofs, vss)/v(vdd, vss)
+Bswap_norm swap_norm 0 V = v(swap, vss)/v(vdd, vss)
+Bsel0_norm sel0_norm 0 V = v(sel0, vss)/v(vdd, vss)
+Bsel1_norm sel1_norm 0 V = v(sel1, vss)/v(vdd, vss)
+Bsel2_norm sel2_norm 0 V = v(sel2, vss)/v(vdd, vss)
+Bsel3_norm sel3_norm 0 V = v(sel3, vss)/v(vdd, vss)
+Bsel4_norm sel4_norm 0 V = v(sel4, vss)/v(vdd, vss)
+
+* Delay through the drivers in XSPICE bridges, because a transmission line
+* rings after a sharp edge. The late copy of PH turns a switch on and the
+* early copy turns it off, so each half-bridge breaks before it makes.
+.model driver_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay={tdrv} fall_delay={tdrv})
+.model driver_late adc_bridge(in_low=0.5 in_high=0.5
++ rise_delay={tdrv + tnonoverlap} fall_delay={tdrv + tnonoverlap})
+.model driver_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=2f
++ t_rise={tedge} t_fall={tedge})
+Adrivers [en_norm ph_norm ofs_norm swap_norm sel0_norm sel1_norm sel2_norm sel3_norm sel4_norm]
++ [en_d ph_d ofs_d swap_d sel0_d sel1_d sel2_d sel3_d sel4_d] driver_in
+Adriver_late [ph_norm] [ph_late_d] driver_late
+Adriver_out [en_d ph_d ph_late_d ofs_d swap_d sel0_d sel1_d sel2_d sel3_d sel4_d]
++ [en_drv ph_early ph_late ofs_drv swap_drv sel0_drv sel1_drv sel2_drv sel3_drv sel4_drv]
++ driver_out
+
+* sense code
+Bcode code 0 V = v(sel0_drv) + 2*v(sel1_drv) + 4*v(sel2_drv) + 8*v(sel3_drv) + 16*v(sel4_drv)
+
+* switch and pin capacitance at the block pins
+Cpin_a xa vss {cpin}
+Cpin_b xb vss {cpin}
+
+* sense switches
+Bhigh_a vdd xa I = v(vdd, xa)*(v(en_drv)*v(ph_early)*v(ph_late)*v(code)/(unit_r*spread) + gleak)
+Bhigh_b vdd xb I = v(vdd, xb)*(v(en_drv)*(1 - v(ph_early))*(1 - v(ph_late))*v(code)/(unit_r*spread) + gleak)
+
+* ground switches
+Blow_a xa vss I = v(xa, vss)*(v(en_drv)*(1 - v(ph_early))*(1 - v(ph_late))/rground + gleak)
+Blow_b xb vss I = v(xb, vss)*(v(en_drv)*v(ph_early)*v(ph_late)/rground + gleak)
+
+* input matrix
+Bon_side on_side 0 V = v(ph_early)*v(xa) + (1 - v(ph_early))*v(xb)
+Bsensed sensed 0 V = v(ofs_drv)*v(vdd) + (1 - v(ofs_drv))*v(on_side)
+Bplus plus 0 V = (1 - v(swap_drv))*v(sensed) + v(swap_drv)*v(vdd)
+Bminus minus 0 V = v(swap_drv)*v(sensed) + (1 - v(swap_drv))*v(vdd)
+
+* Give the comparator output a 5 ps lag, so that the time step shrinks at
+* its edges and the delay bridge sees each crossing on time.
+Bcompare 0 compare I = 0.5 + 0.5*tanh((v(plus, minus) + offset)/sharpness)
+Rcompare compare 0 1
+Ccompare compare 0 5p
+
+* comparator delay
+.model comparator_delay adc_bridge(in_low=0.5 in_high=0.5 rise_delay={tcomp} fall_delay={tcomp})
+Acompare [compare] [compare_d] comparator_delay
+Acompare_out [compare_d] [compare_late] driver_out
+Bcmp cmp 0 V = v(vss) + v(compare_late)*v(vdd, vss)
+
+* Load the quench enable, which this model does not use
+Rqen qen vss 1meg
+
+.csparam supply_volts={vdd}
+.csparam motional_inductance={motional_l}
+.csparam series_frequency={series_f}
+.csparam injection_time={inject_time}
+.csparam stop_time={tstop}
+
+* Merge breakpoints closer than 0.1 ps, because bridge events that nearly
+* coincide with a ramp end stop the transient with a tiny time step. Tighten
+* reltol, because the comparator resolves millivolts on 1.1 V nodes and the
+* default lets the decisions jitter by tens of picoseconds.
+.options minbreak=0.1p reltol=1e-4
+.tran 10p {tstop} 0 {tmax}
+
+.control
+set num_threads=1
+run
+
+* Check that the transient reached its end
+let valid = 1
+let last = length(time) - 1
+if time[last] lt stop_time*0.999
+  echo "error: the transient ended early"
+  let valid = 0
+end
+
+let middle = supply_volts/2
+let period_ref = 1/series_frequency
+
+* Preset every result, because a failed measurement keeps the old value
+let t_en_rise = -1
+let t_en_fall = -1
+let current_max = -1
+let current_min = 1
+let charge = 1
+
+* find the injection window
+meas tran t_en_rise when v(en)=middle rise=1
+meas tran t_en_fall when v(en)=middle fall=1
+if t_en_rise lt 0 or t_en_fall lt 0
+  echo "error: EN did not rise and fall"
+  let valid = 0
+  let t_en_fall = t_en_rise + injection_time
+end
+
+* growth over the last cycle
+let window_start = t_en_fall - period_ref
+meas tran current_max max i(v.xcrystal.vmotional) from=$&window_start to=$&t_en_fall
+meas tran current_min min i(v.xcrystal.vmotional) from=$&window_start to=$&t_en_fall
+let peak = current_max
+if -current_min gt peak
+  let peak = -current_min
+end
+let reference = (4*supply_volts/pi)*injection_time/(2*motional_inductance)
+let growth_pct = 100*peak/reference
+if current_max lt 0 or current_min gt 0
+  echo "error: no motional current in the last cycle"
+  let valid = 0
+end
+
+* energy over the injection window
+meas tran charge integ i(vsupply) from=$&t_en_rise to=$&t_en_fall
+let energy_nj = -1e9*supply_volts*charge
+if charge gt 0
+  echo "error: no charge drawn from the supply"
+  let valid = 0
+end
+
+* Time each PH period from its rising and from its falling edges
+let period_start = t_en_rise + 1u
+let period_err_pct = 0
+let periods = 0
+foreach edge rise fall
+  let previous = -1
+  meas tran previous when v(ph)=middle $edge=1 td=$&period_start
+  let number = 2
+  let ended = previous lt 0
+  while ended = 0
+    let next = -1
+    meas tran next when v(ph)=middle $edge=$&number td=$&period_start
+    if next lt 0 or next gt t_en_fall
+      let ended = 1
+    else
+      let error = 100*abs((next - previous)/period_ref - 1)
+      if error gt period_err_pct
+        let period_err_pct = error
+      end
+      let periods = periods + 1
+      let previous = next
+      let number = number + 1
+    end
+  end
+end
+if periods lt 4
+  echo "error: fewer than two PH periods after the first microsecond"
+  let valid = 0
+end
+
+* report
+if valid
+  print growth_pct
+  print period_err_pct
+  print energy_nj
+  print periods
+else
+  echo "error: figures withheld"
+end
+.endc
+
+.end
