@@ -200,7 +200,7 @@ proc kusel::check::place_gates {geometry} {
         dict set device area $area
         dict set device cx [expr {$sum_x / $area}]
         dict set device cy [expr {$sum_y / $area}]
-        dict set device box [bounds $gate]
+        dict set device box [kusel::bounds $gate]
         lappend placed $device
     }
     return $placed
@@ -227,19 +227,6 @@ proc kusel::check::connected {start rects} {
         set left $keep
     }
     return $group
-}
-
-# Return the bounding box of rectangles
-proc kusel::check::bounds {rects} {
-    lassign [lindex $rects 0] x0 y0 x1 y1
-    foreach rect $rects {
-        lassign $rect a0 b0 a1 b1
-        set x0 [expr {min($x0, $a0)}]
-        set y0 [expr {min($y0, $b0)}]
-        set x1 [expr {max($x1, $a1)}]
-        set y1 [expr {max($y1, $b1)}]
-    }
-    return [list $x0 $y0 $x1 $y1]
 }
 
 # Format a point in um
@@ -381,7 +368,7 @@ proc kusel::check::enclosure {geometry kind band devices} {
         lappend problems "no contacted $name tap around [llength $open] devices, the first at $where"
         return $problems
     }
-    lassign [bounds $band] b0 b1 b2 b3
+    lassign [kusel::bounds $band] b0 b1 b2 b3
     set path [way_out blocked $columns $rows $i $j]
     set gap ""
     foreach cell $path {

@@ -5,17 +5,22 @@ proc kusel::fail {procedure message} {
     return -code error -errorcode {KUSEL PARAMETER} "kusel::$procedure: $message"
 }
 
-# Merge -name value pairs into the defaults, refusing unknown names
+# Merge -name value pairs into the defaults, refusing unknown names, and
+# return them keyed by the names without their dash
 proc kusel::options {procedure defaults arguments} {
     if {[llength $arguments] % 2} {
         kusel::fail $procedure "options come in pairs, got \"$arguments\""
     }
-    set result $defaults
+    set merged $defaults
     foreach {name value} $arguments {
         if {![dict exists $defaults $name]} {
             kusel::fail $procedure "unknown option $name (known: [join [dict keys $defaults] {, }])"
         }
-        dict set result $name $value
+        dict set merged $name $value
+    }
+    set result {}
+    dict for {name value} $merged {
+        dict set result [string range $name 1 end] $value
     }
     return $result
 }

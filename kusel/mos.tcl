@@ -32,14 +32,6 @@ proc kusel::mos_layers {type} {
 proc kusel::mos_row {args} {
     set o [kusel::options mos_row {-type nfetlvt -w 1 -l 0.35 -nf 2 -x 0 -y 0 -gates {} -sd {} -gate_straps bars -dummies 1} $args]
     dict with o {}
-    set type ${-type}
-    set w ${-w}
-    set l ${-l}
-    set nf ${-nf}
-    set x ${-x}
-    set y ${-y}
-    set gates ${-gates}
-    set sd ${-sd}
 
     # check the parameters
     kusel::check_mos mos_row $type $w $l
@@ -52,15 +44,14 @@ proc kusel::mos_row {args} {
     if {[llength $gates] != $nf} {
         kusel::fail mos_row "-gates names [llength $gates] gates for $nf fingers"
     }
-    if {${-dummies} ni {0 1}} {
-        kusel::fail mos_row "-dummies ${-dummies} is neither 0 nor 1"
+    if {$dummies ni {0 1}} {
+        kusel::fail mos_row "-dummies $dummies is neither 0 nor 1"
     }
-    set dummies ${-dummies}
-    if {${-gate_straps} ni {bars pads}} {
-        kusel::fail mos_row "-gate_straps ${-gate_straps} is neither bars nor pads"
+    if {$gate_straps ni {bars pads}} {
+        kusel::fail mos_row "-gate_straps $gate_straps is neither bars nor pads"
     }
     set gate_nets [lsort -unique $gates]
-    if {${-gate_straps} eq "bars" && [llength $gate_nets] > 2} {
+    if {$gate_straps eq "bars" && [llength $gate_nets] > 2} {
         kusel::fail mos_row "-gates names [llength $gate_nets] nets, and a row straps at most two"
     }
     set gate_nets {}
@@ -140,7 +131,7 @@ proc kusel::mos_row {args} {
 
     # give every finger its own contacted pad above the row
     set pads {}
-    if {${-gate_straps} eq "pads"} {
+    if {$gate_straps eq "pads"} {
         set gate_nets {}
         set pad_width [expr {max($l, $licon + 2 * $poly_licon)}]
         set py0 [expr {$top + [kusel::rule pc_diff_space] + 0.11}]
@@ -235,19 +226,10 @@ proc kusel::mos_row {args} {
 proc kusel::diff_pair {args} {
     set o [kusel::options diff_pair {-type nfetlvt -w 4 -l 2 -nf 4 -x 0 -y 0} $args]
     dict with o {}
-    set type ${-type}
-    set w ${-w}
-    set l ${-l}
-    set nf ${-nf}
-    set x ${-x}
-    set y ${-y}
 
     # check the parameters
     kusel::check_mos diff_pair $type $w $l
-    kusel::check_count diff_pair -nf $nf 2
-    if {$nf % 2} {
-        kusel::fail diff_pair "-nf $nf is odd, and a unit needs an even finger count to share its drain"
-    }
+    kusel::check_unit diff_pair $nf
     kusel::check_rails diff_pair $w 3
 
     # set out the rows
@@ -299,6 +281,14 @@ proc kusel::diff_pair {args} {
 
     set bbox [kusel::bounds [list [list $left $bottom $right $top] $ga_pin $gb_pin {*}[dict values $pins]]]
     return [dict create pins $pins bbox $bbox rows $placed]
+}
+
+# Check the finger count of a unit, which must be even to share its drain
+proc kusel::check_unit {procedure nf} {
+    kusel::check_count $procedure -nf $nf 2
+    if {$nf % 2} {
+        kusel::fail $procedure "-nf $nf is odd, and a unit needs an even finger count to share its drain"
+    }
 }
 
 # Check that a number of rails fits over a row of fingers of a width
@@ -385,18 +375,10 @@ proc kusel::row_rails {rows nets right {height ""} {columns ""}} {
 proc kusel::mirror {args} {
     set o [kusel::options mirror {-type nfetlvt -w 3 -l 8 -nf 4 -ratio 1 -x 0 -y 0} $args]
     dict with o {}
-    set type ${-type}
-    set w ${-w}
-    set l ${-l}
-    set nf ${-nf}
-    set ratio ${-ratio}
 
     # check the parameters
     kusel::check_mos mirror $type $w $l
-    kusel::check_count mirror -nf $nf 2
-    if {$nf % 2} {
-        kusel::fail mirror "-nf $nf is odd, and a unit needs an even finger count to share its drain"
-    }
+    kusel::check_unit mirror $nf
     kusel::check_count mirror -ratio $ratio 1
     if {$ratio > 8} {
         kusel::fail mirror "-ratio $ratio is over the largest ratio of 8"
@@ -412,7 +394,7 @@ proc kusel::mirror {args} {
         }
     }
     set count [expr {[llength $units] * $nf}]
-    set row [kusel::mos_row -type $type -w $w -l $l -nf $count -x ${-x} -y ${-y} -gates [lrepeat $count g] -sd $sd]
+    set row [kusel::mos_row -type $type -w $w -l $l -nf $count -x $x -y $y -gates [lrepeat $count g] -sd $sd]
     lassign [dict get $row bbox] left bottom right top
 
     # rails and columns, with din farthest out
@@ -467,8 +449,6 @@ proc kusel::array_bits {} {
 proc kusel::switch_array {args} {
     set o [kusel::options switch_array {-w 4 -l 0.5 -x 0 -y 0} $args]
     dict with o {}
-    set w ${-w}
-    set l ${-l}
 
     # check the parameters
     kusel::check_mos switch_array pfetlvt $w $l
@@ -483,15 +463,15 @@ proc kusel::switch_array {args} {
     set pads {}
     set boxes {}
     foreach slot $slots k [kusel::range [llength $slots]] {
-        set island_x [expr {${-x} + $k * $pitch}]
+        set island_x [expr {$x + $k * $pitch}]
         if {$slot eq "dummy"} {
-            set island [kusel::mos_row -type pfetlvt -w $w -l $l -nf 1 -x $island_x -y ${-y} -gates s -sd {s s} -gate_straps pads -dummies 0]
+            set island [kusel::mos_row -type pfetlvt -w $w -l $l -nf 1 -x $island_x -y $y -gates s -sd {s s} -gate_straps pads -dummies 0]
             lassign [lindex [dict get $island pads] 0] net p0 p1 p2 p3
             lassign [lindex [dict get $island straps] 0] net a0 a1 a2 a3
             lassign [lindex [dict get $island straps] 1] net b0 b1 b2 b3
             kusel::paint metal1 $a0 $a3 $b2 $p3
         } else {
-            set island [kusel::mos_row -type pfetlvt -w $w -l $l -nf 1 -x $island_x -y ${-y} -gates $slot -sd {s d} -gate_straps pads -dummies 0]
+            set island [kusel::mos_row -type pfetlvt -w $w -l $l -nf 1 -x $island_x -y $y -gates $slot -sd {s d} -gate_straps pads -dummies 0]
             lappend pads {*}[dict get $island pads]
         }
         lappend straps {*}[dict get $island straps]
@@ -501,8 +481,8 @@ proc kusel::switch_array {args} {
     lassign [kusel::bounds $boxes] left bottom right top
     set d0 [lindex [dict get [lindex $islands 0] diff] 0]
     set d2 [lindex [dict get [lindex $islands end] diff] 2]
-    set d1 ${-y}
-    set d3 [expr {${-y} + $w}]
+    set d1 $y
+    set d3 [expr {$y + $w}]
     set row [dict create diff [list $d0 $d1 $d2 $d3] straps $straps pads $pads bbox [list $left $bottom $right $top]]
 
     # wide source and drain rails, doubled in metal 3, with the source column

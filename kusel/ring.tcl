@@ -5,34 +5,32 @@
 proc kusel::guard_ring {args} {
     set o [kusel::options guard_ring {-type ptap -box {0 0 1 1} -clearance 0.5} $args]
     dict with o {}
-    set type ${-type}
-    set clearance ${-clearance}
 
     # check the parameters
     if {$type ni {ptap ntap}} {
         kusel::fail guard_ring "-type $type is not a ring that kusel draws (ptap, ntap)"
     }
-    if {[llength ${-box}] != 4} {
-        kusel::fail guard_ring "-box \"${-box}\" is not four numbers"
+    if {[llength $box] != 4} {
+        kusel::fail guard_ring "-box \"$box\" is not four numbers"
     }
-    foreach value ${-box} {
+    foreach value $box {
         kusel::check_length guard_ring -box $value
     }
     kusel::check_length guard_ring -clearance $clearance
     if {$clearance < [kusel::rule diff_tap_space] - 1e-9} {
         kusel::fail guard_ring "-clearance $clearance um is under the diffusion to tap spacing of [kusel::rule diff_tap_space] um"
     }
-    lassign ${-box} b0 b1 b2 b3
+    lassign $box b0 b1 b2 b3
     if {$b2 <= $b0 || $b3 <= $b1} {
-        kusel::fail guard_ring "-box \"${-box}\" has no area"
+        kusel::fail guard_ring "-box \"$box\" has no area"
     }
 
     # set out the ring
     set licon [kusel::rule licon]
     set edge [kusel::rule tap_licon]
     set width [expr {$licon + 2 * $edge}]
-    lassign [kusel::grow ${-box} $clearance] i0 i1 i2 i3
-    lassign [kusel::grow ${-box} [expr {$clearance + $width}]] o0 o1 o2 o3
+    lassign [kusel::grow $box $clearance] i0 i1 i2 i3
+    lassign [kusel::grow $box [expr {$clearance + $width}]] o0 o1 o2 o3
     if {$type eq "ptap"} {
         set tap psubdiff
         set contact psc

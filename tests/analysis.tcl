@@ -2,29 +2,10 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root analysis lib.tcl]
+source [file join $root tests lib expect.tcl]
 
 set x50 [injection::crystal {name 50MHz frequency 50e6 lm 1.18e-3 cp 5e-12 ctot 7e-12}]
 set x14 [injection::crystal {name 14MHz frequency 14.318e6 lm 9.076e-3 cp 4e-12 ctot 6e-12}]
-
-# Report one case
-proc check {name condition detail} {
-    if {$condition} {
-        puts "pass $name: $detail"
-    } else {
-        puts "fail $name: $detail"
-    }
-}
-
-# Expect a call to fail with a message that holds some words
-proc refuses {name words call} {
-    if {![catch {uplevel #0 $call} message]} {
-        puts "fail $name: accepted $call"
-    } elseif {[string first $words $message] < 0} {
-        puts "fail $name: message \"$message\" lacks \"$words\""
-    } else {
-        puts "pass $name: $message"
-    }
-}
 
 puts "  equation (5) on each side of Rmax"
 foreach crystal [list $x50 $x14] {

@@ -7,65 +7,44 @@ cd $root
 set kusel::check::layouts build/tests/checks/layouts
 set kusel::check::folder build/tests/checks/work
 source [file join $root tests cases check_layouts.tcl]
+source [file join $root tests lib expect.tcl]
 drc off
-
-# Expect a check to pass
-proc passes {name call} {
-    if {[catch {uplevel #0 $call} message]} {
-        puts "fail $name: $message"
-    } else {
-        puts "pass $name"
-    }
-}
-
-# Expect a check to fail with a message that holds some words
-proc fails {name words call} {
-    if {![catch {uplevel #0 $call} message]} {
-        puts "fail $name: the check passed"
-        return
-    }
-    if {[string first $words $message] < 0} {
-        puts "fail $name: expected \"$words\" in: $message"
-    } else {
-        puts "pass $name"
-    }
-}
 
 puts "  guard ring check"
 ring_case ring_closed ptap
-passes ring_closed {kusel::check_guard_ring ring_closed}
+accepts ring_closed {kusel::check_guard_ring ring_closed}
 ring_case ring_gap ptap 0.34
-fails ring_gap {gap in the p+ ring} {kusel::check_guard_ring ring_gap}
+refuses ring_gap {gap in the p+ ring} {kusel::check_guard_ring ring_gap}
 ring_case ring_closed_well ntap
-passes ring_closed_well {kusel::check_guard_ring ring_closed_well}
+accepts ring_closed_well {kusel::check_guard_ring ring_closed_well}
 ring_case ring_gap_well ntap 0.34
-fails ring_gap_well {gap in the n+ ring} {kusel::check_guard_ring ring_gap_well}
+refuses ring_gap_well {gap in the n+ ring} {kusel::check_guard_ring ring_gap_well}
 ring_case ring_wrong_kind ptap 0 pfetlvt
-fails ring_wrong_kind {no contacted n+ tap} {kusel::check_guard_ring ring_wrong_kind}
+refuses ring_wrong_kind {no contacted n+ tap} {kusel::check_guard_ring ring_wrong_kind}
 bare_case ring_missing
-fails ring_missing {no contacted p+ tap} {kusel::check_guard_ring ring_missing}
+refuses ring_missing {no contacted p+ tap} {kusel::check_guard_ring ring_missing}
 
 puts "  centroid check"
 centroid_case centroid_equal 0 0
-passes centroid_equal {kusel::check_centroid centroid_equal da db}
+accepts centroid_equal {kusel::check_centroid centroid_equal da db}
 foreach {axis shift_x shift_y} {x 0.015 0 x -0.015 0 y 0 0.015 y 0 -0.015} {
     set name centroid_${axis}_under_[expr {$shift_x + $shift_y > 0 ? "b_high" : "a_high"}]
     centroid_case $name $shift_x $shift_y
-    passes $name [list kusel::check_centroid $name da db]
+    accepts $name [list kusel::check_centroid $name da db]
 }
 foreach {axis shift_x shift_y} {x 0.025 0 x -0.025 0 y 0 0.025 y 0 -0.025} {
     set name centroid_${axis}_over_[expr {$shift_x + $shift_y > 0 ? "b_high" : "a_high"}]
     centroid_case $name $shift_x $shift_y
-    fails $name "differ by" [list kusel::check_centroid $name da db]
+    refuses $name "differ by" [list kusel::check_centroid $name da db]
 }
 centroid_case centroid_open_dummy 0 0 0
-fails centroid_open_dummy {not in a dummy} {kusel::check_centroid centroid_open_dummy da db}
-fails centroid_missing_net {no device has a drain on dc} {kusel::check_centroid centroid_equal da dc}
+refuses centroid_open_dummy {not in a dummy} {kusel::check_centroid centroid_open_dummy da db}
+refuses centroid_missing_net {no device has a drain on dc} {kusel::check_centroid centroid_equal da dc}
 
 puts "  unreadable inputs"
-fails layout_missing {no built layout} {kusel::check_centroid no_such_cell da db}
-fails extraction_garbled {cannot read the device} {kusel::check::read_devices tests/cases/garbled.ext}
-fails extraction_without_scale {no scale line} {kusel::check::read_devices tests/cases/unscaled.ext}
-fails extraction_missing {cannot read the extraction} {kusel::check::read_devices tests/cases/no_such_file.ext}
-fails layout_garbled {cannot read "rect} {kusel::check::read_layout tests/cases/garbled.mag}
+refuses layout_missing {no built layout} {kusel::check_centroid no_such_cell da db}
+refuses extraction_garbled {cannot read the device} {kusel::check::read_devices tests/cases/garbled.ext}
+refuses extraction_without_scale {no scale line} {kusel::check::read_devices tests/cases/unscaled.ext}
+refuses extraction_missing {cannot read the extraction} {kusel::check::read_devices tests/cases/no_such_file.ext}
+refuses layout_garbled {cannot read "rect} {kusel::check::read_layout tests/cases/garbled.mag}
 exit 0

@@ -3,29 +3,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root kusel]
 package require kusel
+source [file join $root tests lib expect.tcl]
 drc off
 cellname rename (UNNAMED) scratch
 load scratch
-
-# Expect a call to fail with a message that names the parameter
-proc refuses {name parameter call} {
-    if {![catch {uplevel #0 $call} message]} {
-        puts "fail $name: accepted $call"
-    } elseif {[string first $parameter $message] < 0} {
-        puts "fail $name: message does not name $parameter: $message"
-    } else {
-        puts "pass $name"
-    }
-}
-
-# Expect a call to draw without error
-proc accepts {name call} {
-    if {[catch {uplevel #0 $call} message]} {
-        puts "fail $name: $message"
-    } else {
-        puts "pass $name"
-    }
-}
 
 puts "  mos_row"
 refuses row_l_under_minimum -l {kusel::mos_row -l 0.345 -w 1}
