@@ -380,9 +380,11 @@ Energy
 
 The energy over 3.4 us at 1.3 V is counted term by term. Each bridge flip
 draws (2 Cp + Ctot - Cp) VDD² for the crystal and its node. The switch gates
-are the run code's units and the two ground switches, whose gate capacitance
-and width come from the same tt run (31.3 fF for a unit, and 239 um of
-nfet_01v8_lvt for 10 ohm), with 1.33 for the tapered drivers. The comparator
+are the run code's units and the two ground switches. The unit's gate
+capacitance (31.3 fF) and the ground switch's width (239 um of
+nfet_01v8_lvt for 10 ohm) come from the same tt run, the ground switch's gate
+is taken at the unit's capacitance per area, and 1.33 covers the tapered
+drivers. The comparator
 and bias are budgeted at 100 uA, and the quench gate at 60 fF a flip. These two
 are targets for the parts still to be drawn. The crystal's stored energy is
 1/2 Lm Im² at the end, and the conduction loss is that of Rm and the switches

@@ -35,7 +35,8 @@ On a fresh machine two commands are needed:
 `make` runs `signoff run` on `signoff/primitives.toml` and
 `signoff/injector.toml`. `make release` runs `signoff/injector_full.toml` with
 `--release`. `make check-layout` runs the guard-ring and centroid checks of
-`kusel/check.tcl` on the test cells. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+`kusel/check.tcl` on the test cells, and `make analysis` prints the injector's
+hand analysis (`doc/analysis.rst` explains it). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure is on the pending list, which is what CI accepts
 while the design is being built. `.ci/run` installs what is missing and runs
 both commands.
@@ -58,8 +59,9 @@ The schematic opens in xschem with the PDK's xschemrc:
 |---|---|
 | `kusel/` | the Tcl package (`package require kusel` inside Magic) and its rules in `kusel/rules.tcl` |
 | `cells/NAME/` | schematic, symbol and layout script of each cell |
-| `benches/` | ngspice testbenches that signoff runs |
+| `benches/` | ngspice testbenches that signoff runs, the crystal models and the XSPICE control in `benches/lib/`, and the behavioural loop in `benches/model/` |
+| `analysis/` | the hand analysis as code |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the project's own code, with their inputs in `tests/cases/` |
-| `doc/` | user guide and design review |
+| `doc/` | user guide, hand analysis and design review |
 | `build/` | everything generated; never committed |
