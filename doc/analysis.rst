@@ -248,9 +248,10 @@ network) with ideal switches of the chosen resistances, a comparator with a
 fixed offset and a 0.5 ns delay, 0.3 ns of non-overlap and drivers, and the
 XSPICE control (``benches/lib/inj_ctrl.cir``). It prints ``growth_pct``,
 ``period_err_pct`` and ``energy_nj`` as the start benches will. The quench is
-not modelled. ``tests/loop.tcl`` runs the eight cases of ``tests/cases/loop_*``:
-both crystals at 1.1 V and Rm = 125 ohm, at the two ends of the measured
-spread and with +3 mV and -3 mV of offset, which set the offset latch each way.
+not modelled. ``tests/loop.tcl`` runs the cases of ``tests/cases/loop_*``: both
+crystals at 1.1 V and Rm = 125 ohm, at the two ends of the measured spread and
+with +3 mV and -3 mV of offset, which set the offset latch each way, and the
+two restart cases of the Control section.
 
 The analysis's proposal does not hold in the loop. At 50 MHz and the low end
 of the spread the step to 69 ohm after 34 decisions turns the loop into a
@@ -338,14 +339,25 @@ SWAP, so that the threshold lies below VDD, and the same latched bit drives the
 detection XOR. EN then rises with PH at 1 and SEL at the start code. Each
 rising edge of CMP XOR SWAP toggles PH, unless it comes within the blanking
 time after the previous PH edge, in which case it is dropped. After the count
-of PH edges SEL steps to the run code, and EN falls 3.4 us after it rose. The
-timing of OFS and EN comes from sources in the netlist, because there is no
-on-chip timer yet.
+of PH edges SEL steps to the run code, and EN falls 3.4 us after it rose. At
+the fall of EN, PH toggles once and then holds, so that the next start drives
+the crystal opposite to where this one left it. The timing of OFS and EN comes
+from sources in the netlist, because there is no on-chip timer yet.
+
+A start can find the crystal still charged by the previous one, with XA at
+VDD and XB at VSS on Cp. If PH then began where it was left, the bridge would
+apply no step, no motional current would flow and no detection edge would
+come. ``tests/cases/loop_50_restart.sp`` and ``loop_14_restart.sp`` start from
+those nodes at the high end of the spread. With PH toggled at the fall of EN
+they reach 53.8 % growth and 0.475 % period error at 50 MHz, and 84.7 % and
+0.454 % at 14.318 MHz (``tclsh tests/loop.tcl``). With ``last_ph=0`` in the
+same decks, so that PH starts where it was left, neither crystal gives a PH
+edge after the first microsecond.
 
 ``tests/control.tcl`` measures the delay from a CMP edge to the PH edge as
 150.5 ps for both latch states, within the control's 0.2 ns share of the loop
-budget, and checks the sequence, the latch in both states, the blanking and
-the code step.
+budget, and checks the sequence, the latch in both states, the blanking, the
+code step and the toggle at the fall of EN.
 
 Comparator in the loop
 ----------------------

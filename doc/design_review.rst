@@ -38,7 +38,7 @@ Findings
        period row needs θ below 57° at 50 MHz and below 24° at 14.318 MHz
        by 1 us. The loop delay target is about 1 ns.
      - The loop phase, growth and period pull of ``make analysis``, and the
-       eight cases of ``tests/loop.tcl`` in the behavioural loop (growth and
+       cases of ``tests/loop.tcl`` in the behavioural loop (growth and
        period rows at both ends of the spread). The start benches follow
        once the injector exists.
    * - 2
@@ -173,11 +173,14 @@ Findings
        edge comes and PH never toggles. The bridge holds DC for 3.4 us and
        the oscillator does not start. The benches run one start from equal
        nodes, so no row fails.
-     - The control starts each injection with PH opposite to its value when
-       EN last fell, so that leftover charge adds to the kick and the crystal
-       sees a step of at least VDD.
-     - Not covered yet: a start bench with the nodes precharged to VDD and
-       VSS, listed in the pending list as
+     - The control toggles PH once at each fall of EN, so that every start
+       begins with PH opposite to its value when EN last fell, leftover
+       charge adds to the kick and the crystal sees a step of at least VDD.
+     - ``tests/cases/loop_50_restart.sp`` and ``loop_14_restart.sp`` in the
+       behavioural loop start from XA at VDD and XB at VSS. Both start with
+       the toggle, and both give no PH edge after 1 us with ``last_ph=0``.
+       ``tests/control.tcl`` checks the toggle. A start bench on the drawn
+       injector stays in the pending list as
        ``kusel:case:restart_precharged``.
 
 Second run of the behavioural model

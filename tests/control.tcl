@@ -25,14 +25,15 @@ proc library_param {text name} {
     return [spice_value $value]
 }
 
-# Run the control deck with CMP held at one level during OFS
-proc run_case {level} {
+# Run the control deck with CMP held at one level during OFS, after a start
+# that left PH at last_ph
+proc run_case {level {last_ph 0}} {
     global root folder
-    set path [file join $folder control_$level.sp]
+    set path [file join $folder control_${level}_$last_ph.sp]
     set channel [open $path w]
     puts $channel "* control with CMP $level during OFS"
     puts $channel ".include [file join $root tests cases control_delay.sp]"
-    puts $channel ".param cmp_at_ofs=[expr {$level eq "high"}]"
+    puts $channel ".param cmp_at_ofs=[expr {$level eq "high"}] last_ph=$last_ph"
     puts $channel ".end"
     close $channel
     if {[catch {exec ngspice -b $path 2>@1} output]} {
@@ -127,7 +128,7 @@ foreach {level swap} {high 0 low 1} {
     # blanking and the end of injection
     check_bits control_blank_pulse_$level $output ph {105 0}
     check_bits control_blank_held_$level $output ph {111 1 115 1}
-    check_bits control_frozen_$level $output ph {185 1 199 1}
+    check_bits control_frozen_$level $output ph {185 0 199 0}
 
     # codes before and after the step
     foreach {sample code} {115 5 135 26} {
@@ -139,4 +140,12 @@ foreach {level swap} {high 0 low 1} {
             puts "pass control_code_${sample}_$level: SEL = $code at $sample ns"
         }
     }
+}
+
+# A start after one that left PH high begins with PH low
+puts "  control deck after a start that left PH high"
+if {[catch {run_case high 1} output]} {
+    puts "fail control_restart: $output"
+} else {
+    check_bits control_restart $output ph {60 0 85 0 185 1}
 }

@@ -8,7 +8,7 @@
 
 .subckt inj_ctrl cmp en ph ofs swap sel0 sel1 sel2 sel3 sel4 qen vdd vss
 + start_code=16 run_code=31 count=60 blank=2n offset_time=80n inject_time=3.4u
-+ settle=2n
++ settle=2n last_ph=0
 
 * delay budget, CMP edge to PH edge
 .param control_budget=0.2n
@@ -52,10 +52,13 @@
 + reset_delay={t_ff - t_ff_edge} ic=0
 + rise_delay={t_ff_edge} fall_delay={t_ff_edge} data_load={c_in} clk_load={c_in}
 + set_load={c_in} reset_load={c_in})
+* A bench simulates one start, so last_ph stands for the PH that the previous
+* start left behind, and PH begins as its inverse.
 .model ctrl_toggle d_tff(clk_delay={t_ff - t_ff_edge} set_delay={t_ff - t_ff_edge}
-+ reset_delay={t_ff - t_ff_edge} ic=1
++ reset_delay={t_ff - t_ff_edge} ic={1 - last_ph}
 + rise_delay={t_ff_edge} fall_delay={t_ff_edge} t_load={c_in} clk_load={c_in}
 + set_load={c_in} reset_load={c_in})
+.model ctrl_settle d_buffer(rise_delay=0.2n fall_delay=0.2n input_load={c_in})
 .model ctrl_count d_fdiv(div_factor=1000000 high_cycles={count} i_count=1
 + rise_delay={t_ff} fall_delay={t_ff} freq_in_load={c_in})
 
@@ -100,10 +103,21 @@ Ablanking [ph_d ph_late] blanking ctrl_xor
 Asteady blanking steady ctrl_inv
 Aarm [steady en_d en_late] armed ctrl_and
 
+* Toggle PH when EN falls, so that the next start drives the crystal opposite
+* to where this one left it and any charge left on Cp adds to the kick. PH is
+* captured at the fall first, because setting or resetting it from its own
+* output would oscillate for as long as the pulse lasts.
+Aen_n en_d en_n ctrl_inv
+Aen_n_late en_n en_n_late ctrl_settle
+Aen_fall [en_n_late en_late] en_fall_pulse ctrl_and
+Aph_capture ph_d en_n NULL NULL ph_at_fall ph_at_fall_n ctrl_latch
+Aph_set [en_fall_pulse ph_at_fall_n] ph_set ctrl_and
+Aph_reset [en_fall_pulse ph_at_fall] ph_reset ctrl_and
+
 * Toggle PH on a detection edge only while armed. An edge inside the blanking
 * time is dropped, so a detection that stays high past the blanking holds PH
 * until it falls and rises again, and the loop stalls if it never falls.
-Aphase armed detect_d NULL NULL ph_d NULL ctrl_toggle
+Aphase armed detect_d ph_set ph_reset ph_d NULL ctrl_toggle
 
 * count PH edges, then step to the run code
 Acount blanking start_phase ctrl_count

@@ -10,7 +10,7 @@
 
 * control
 .param start_code=16 run_code=31 count=60 blank=2.5n
-.param offset_time=80n inject_time=3.4u settle=2n
+.param offset_time=80n inject_time=3.4u settle=2n last_ph=0
 
 * bridge and comparator
 .param unit_r=2500 spread=1 rground=10 gleak=1n
@@ -48,7 +48,7 @@ Xcrystal xa xb 0 crystal50 rm={rm}
 * control
 Xcontrol cmp en ph ofs swap sel0 sel1 sel2 sel3 sel4 qen vdd vss inj_ctrl
 + start_code={start_code} run_code={run_code} count={count} blank={blank}
-+ offset_time={offset_time} inject_time={inject_time} settle={settle}
++ offset_time={offset_time} inject_time={inject_time} settle={settle} last_ph={last_ph}
 
 * normalize the control pins
 Ben_norm en_norm 0 V = v(en, vss)/v(vdd, vss)

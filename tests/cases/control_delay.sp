@@ -3,7 +3,7 @@
 .include ../../benches/lib/inj_ctrl.cir
 
 .param vdd=1.1
-.param cmp_at_ofs=1
+.param cmp_at_ofs=1 last_ph=0
 .param start_code=5 run_code=26 count=3
 .param high={vdd*cmp_at_ofs}
 .param low={vdd*(1 - cmp_at_ofs)}
@@ -24,7 +24,7 @@ Vcmp cmp 0 pwl(0 {low} 40n {low} 40.02n {high} 81n {high} 81.02n {low}
 
 Xcontrol cmp en ph ofs swap sel0 sel1 sel2 sel3 sel4 qen vdd vss inj_ctrl
 + start_code={start_code} run_code={run_code} count={count} blank=2n
-+ offset_time=80n inject_time=100n
++ offset_time=80n inject_time=100n last_ph={last_ph}
 
 .csparam supply_volts={vdd}
 
