@@ -186,8 +186,8 @@ error of code 1. The Kelvin pass switch is on and carries no current.
 
 The Kelvin tap reaches its pin through a pass switch rather than a metal
 resistor, because Magic's resistance extraction (8.3.629) stops with a
-segmentation fault on a cell with MOS devices and a metal resistor of any
-layer. The injector connects the tap to its input matrix, which is built from
+segmentation fault on a cell with MOS devices and a metal resistor (tried on
+metal 1 to metal 4). The injector connects the tap to its input matrix, which is built from
 such pass switches.
 
 Results
