@@ -6,8 +6,10 @@
 * OFS, so the decision threshold always lies below VDD, and the detection edge
 * is the rising edge of CMP XOR SWAP.
 
+* The defaults are the 50 MHz codes, count and blanking that the behavioural
+* loop confirmed.
 .subckt inj_ctrl cmp en ph ofs swap sel0 sel1 sel2 sel3 sel4 qen vdd vss
-+ start_code=16 run_code=31 count=60 blank=2n offset_time=80n inject_time=3.4u
++ start_code=17 run_code=31 count=68 blank=2.5n offset_time=80n inject_time=3.4u
 + settle=2n last_ph=0
 
 * delay budget, CMP edge to PH edge

@@ -9,7 +9,7 @@
 .param rm=125
 
 * control
-.param start_code=16 run_code=31 count=60 blank=2.5n
+.param start_code=17 run_code=31 count=68 blank=2.5n
 .param offset_time=80n inject_time=3.4u settle=2n last_ph=0
 
 * bridge and comparator
