@@ -1,87 +1,52 @@
 # Behavioural start-up loop tests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tests lib figures.tcl]
-set cases [lsort [glob -nocomplain -directory [file join $root tests cases] loop_*.sp]]
+source [file join $root analysis loop.tcl]
+set folder [file join $root build tests loop]
 
-# Run as many cases at once as there are cores
-if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
-    set cores 1
-}
+# run the matrix at the ends of the raw spread
+lassign $loop::raw_spread low high
 
-# Start the next waiting case
-proc start_next {} {
-    global waiting running outputs started
-    set path [lindex $waiting 0]
-    set waiting [lrange $waiting 1 end]
+# growth and period error that every case must keep
+set growth_least 45
+set period_most 0.4
+
+# Judge one run against the loop's margins. A case that says "expect:
+# toggling" must only keep PH toggling after the first microsecond.
+proc judge {path output status seconds} {
+    global growth_least period_most
     set name [file rootname [file tail $path]]
-    set channel [open |[list ngspice -b $path 2>@1] r]
-    fconfigure $channel -blocking 0
-    set outputs($name) ""
-    set started($name) [clock milliseconds]
-    incr running
-    fileevent $channel readable [list collect $channel $name]
-    puts "  started $name"
-}
-
-# Collect the output of a case and judge it when the run ends
-proc collect {channel name} {
-    global outputs running waiting finished started
-    append outputs($name) [read $channel]
-    if {![eof $channel]} {
+    puts "  $name ended after [format %.0f $seconds] s"
+    if {[catch {loop::figures $output $status} figures]} {
+        puts "fail $name: $figures"
         return
     }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    set seconds [expr {([clock milliseconds] - $started($name))/1000.0}]
-    puts "  $name ended after [format %.1f $seconds] s"
-    judge $name $outputs($name) $status
-    incr running -1
-    if {[llength $waiting]} {
-        start_next
-    } elseif {$running == 0} {
-        set finished 1
-    }
-}
-
-# Judge the growth and the period of one run
-proc judge {name output status} {
-    if {[catch {
-        set growth [figure $output growth_pct]
-        set period [figure $output period_err_pct]
-        set energy [figure $output energy_nj]
-    } message]} {
-        set reasons {}
-        foreach line [split $output \n] {
-            if {[regexp {^(error: |Error: )} $line] && ![string match "*measure*" $line]} {
-                lappend reasons [string trim $line]
-            }
-        }
-        if {[llength $reasons]} {
-            append message ", [join $reasons {, }]"
-        }
-        puts "fail $name: $message"
-        return
-    }
-    set detail "growth [format %.1f $growth] %, period [format %.3f $period] %"
-    if {$status} {
-        puts "fail $name: ngspice ended with an error after $detail"
-    } elseif {$growth >= 40 && $period <= 0.5} {
-        puts "pass $name: $detail, energy [format %.2f $energy] nJ"
+    set growth [dict get $figures growth_pct]
+    set period [dict get $figures period_err_pct]
+    set detail [format "growth %.1f %%, period %.3f %%, energy %.2f nJ" $growth $period [dict get $figures energy_nj]]
+    set channel [open $path]
+    set toggling [regexp -line {^\* expect: toggling$} [read $channel]]
+    close $channel
+    if {$toggling} {
+        puts "pass $name: PH still toggles after 1 us, $detail"
+    } elseif {$growth >= $growth_least && $period <= $period_most} {
+        puts "pass $name: $detail"
     } else {
         puts "fail $name: $detail"
     }
 }
 
-if {![llength $cases]} {
+# write the matrix, and add the cases of their own
+file delete -force $folder
+set paths {}
+foreach {case parameters} [loop::matrix $low $high] {
+    lappend paths [loop::write_deck $folder $case $parameters]
+}
+set own [lsort [glob -nocomplain -directory [file join $root tests cases] loop_*.sp]]
+if {![llength $own]} {
     puts "fail loop_cases: no tests/cases/loop_*.sp found"
-    exit 1
 }
-puts "  [llength $cases] loop cases, $cores at a time"
-set waiting $cases
-set running 0
-set finished 0
-while {$running < $cores && [llength $waiting]} {
-    start_next
-}
-vwait finished
+set paths [concat $paths $own]
+
+puts "  [llength $paths] loop cases, [loop::cores] at a time"
+loop::run_decks $paths [loop::cores] judge

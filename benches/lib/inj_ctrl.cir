@@ -6,11 +6,14 @@
 * OFS, so the decision threshold always lies below VDD, and the detection edge
 * is the rising edge of CMP XOR SWAP.
 
-* The defaults are the 50 MHz codes, count and blanking that the behavioural
-* loop confirmed.
+* SEL holds the start code for the first count PH edges, the middle code until
+* run_count edges and the run code after that. With the middle code equal to
+* the run code, or run_count equal to count, SEL steps once, as it does by
+* default. The defaults are the 50 MHz codes, counts and blanking that the
+* behavioural loop confirmed.
 .subckt inj_ctrl cmp en ph ofs swap sel0 sel1 sel2 sel3 sel4 qen vdd vss
-+ start_code=17 run_code=31 count=68 blank=2.5n offset_time=80n inject_time=3.4u
-+ settle=2n last_ph=0
++ start_code=17 run_code=31 mid_code={run_code} count=68 run_count={count} blank=2.5n
++ offset_time=80n inject_time=3.4u settle=2n last_ph=0
 
 * delay budget, CMP edge to PH edge
 .param control_budget=0.2n
@@ -40,6 +43,11 @@
 .param run_bit2={floor(run_code/4) - 2*floor(run_code/8)}
 .param run_bit3={floor(run_code/8) - 2*floor(run_code/16)}
 .param run_bit4={floor(run_code/16) - 2*floor(run_code/32)}
+.param mid_bit0={mid_code - 2*floor(mid_code/2)}
+.param mid_bit1={floor(mid_code/2) - 2*floor(mid_code/4)}
+.param mid_bit2={floor(mid_code/4) - 2*floor(mid_code/8)}
+.param mid_bit3={floor(mid_code/8) - 2*floor(mid_code/16)}
+.param mid_bit4={floor(mid_code/16) - 2*floor(mid_code/32)}
 
 * models
 .model ctrl_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay={t_adc} fall_delay={t_adc})
@@ -63,6 +71,8 @@
 .model ctrl_settle d_buffer(rise_delay=0.2n fall_delay=0.2n input_load={c_in})
 .model ctrl_count d_fdiv(div_factor=1000000 high_cycles={count} i_count=1
 + rise_delay={t_ff} fall_delay={t_ff} freq_in_load={c_in})
+.model ctrl_run_count d_fdiv(div_factor=1000000 high_cycles={max(run_count, count)} i_count=1
++ rise_delay={t_ff} fall_delay={t_ff} freq_in_load={c_in})
 
 * Time OFS and EN from sources, because there is no on-chip timer yet
 Vofs_timer ofs_timer 0 pwl(0 1 {offset_time} 1 {offset_time + 10p} 0)
@@ -80,14 +90,20 @@ Vrun1 run1 0 {run_bit1}
 Vrun2 run2 0 {run_bit2}
 Vrun3 run3 0 {run_bit3}
 Vrun4 run4 0 {run_bit4}
+Vmid0 mid0 0 {mid_bit0}
+Vmid1 mid1 0 {mid_bit1}
+Vmid2 mid2 0 {mid_bit2}
+Vmid3 mid3 0 {mid_bit3}
+Vmid4 mid4 0 {mid_bit4}
 
 * Sense CMP against the middle of the rails
 Bcmp cmp_level 0 V = v(cmp) - 0.5*v(vdd) - 0.5*v(vss) + 0.5
 
 * bridge inputs
 Atimer [ofs_timer en_timer] [ofs_d en_d] ctrl_adc
-Acodes [start0 start1 start2 start3 start4 run0 run1 run2 run3 run4]
-+ [start0_d start1_d start2_d start3_d start4_d run0_d run1_d run2_d run3_d run4_d] ctrl_adc
+Acodes [start0 start1 start2 start3 start4 run0 run1 run2 run3 run4 mid0 mid1 mid2 mid3 mid4]
++ [start0_d start1_d start2_d start3_d start4_d run0_d run1_d run2_d run3_d run4_d
++ mid0_d mid1_d mid2_d mid3_d mid4_d] ctrl_adc
 Acmp [cmp_level] [cmp_d] ctrl_adc
 
 * latch the offset sign
@@ -121,35 +137,56 @@ Aph_reset [en_fall_pulse ph_at_fall] ph_reset ctrl_and
 * until it falls and rises again, and the loop stalls if it never falls.
 Aphase armed detect_d ph_set ph_reset ph_d NULL ctrl_toggle
 
-* count PH edges, then step to the run code
+* count PH edges, then step to the middle code and to the run code
 Acount blanking start_phase ctrl_count
-Arun start_phase run_phase ctrl_inv
+Arun_count blanking mid_phase ctrl_run_count
+Arun mid_phase run_phase ctrl_inv
+Afirst start_phase later_phase ctrl_inv
 
-* gate each code
-Apick_start0 [start0_d start_phase] pick_start0 ctrl_and
-Apick_start1 [start1_d start_phase] pick_start1 ctrl_and
-Apick_start2 [start2_d start_phase] pick_start2 ctrl_and
-Apick_start3 [start3_d start_phase] pick_start3 ctrl_and
-Apick_start4 [start4_d start_phase] pick_start4 ctrl_and
+* Pick the middle or the run code, holding the bits that both share, because
+* the mux alone glitches at the step
+Apick_mid0 [mid0_d mid_phase] pick_mid0 ctrl_and
+Apick_mid1 [mid1_d mid_phase] pick_mid1 ctrl_and
+Apick_mid2 [mid2_d mid_phase] pick_mid2 ctrl_and
+Apick_mid3 [mid3_d mid_phase] pick_mid3 ctrl_and
+Apick_mid4 [mid4_d mid_phase] pick_mid4 ctrl_and
 Apick_run0 [run0_d run_phase] pick_run0 ctrl_and
 Apick_run1 [run1_d run_phase] pick_run1 ctrl_and
 Apick_run2 [run2_d run_phase] pick_run2 ctrl_and
 Apick_run3 [run3_d run_phase] pick_run3 ctrl_and
 Apick_run4 [run4_d run_phase] pick_run4 ctrl_and
+Akeep_late0 [mid0_d run0_d] keep_late0 ctrl_and
+Akeep_late1 [mid1_d run1_d] keep_late1 ctrl_and
+Akeep_late2 [mid2_d run2_d] keep_late2 ctrl_and
+Akeep_late3 [mid3_d run3_d] keep_late3 ctrl_and
+Akeep_late4 [mid4_d run4_d] keep_late4 ctrl_and
+Alate0 [pick_mid0 pick_run0 keep_late0] late0 ctrl_or
+Alate1 [pick_mid1 pick_run1 keep_late1] late1 ctrl_or
+Alate2 [pick_mid2 pick_run2 keep_late2] late2 ctrl_or
+Alate3 [pick_mid3 pick_run3 keep_late3] late3 ctrl_or
+Alate4 [pick_mid4 pick_run4 keep_late4] late4 ctrl_or
 
-* Hold the bits that both codes share, because the mux alone glitches at the step
-Akeep0 [start0_d run0_d] keep0 ctrl_and
-Akeep1 [start1_d run1_d] keep1 ctrl_and
-Akeep2 [start2_d run2_d] keep2 ctrl_and
-Akeep3 [start3_d run3_d] keep3 ctrl_and
-Akeep4 [start4_d run4_d] keep4 ctrl_and
-
-* select the code
-Asel0 [pick_start0 pick_run0 keep0] sel0_d ctrl_or
-Asel1 [pick_start1 pick_run1 keep1] sel1_d ctrl_or
-Asel2 [pick_start2 pick_run2 keep2] sel2_d ctrl_or
-Asel3 [pick_start3 pick_run3 keep3] sel3_d ctrl_or
-Asel4 [pick_start4 pick_run4 keep4] sel4_d ctrl_or
+* pick the start code or the later one in the same way
+Apick_start0 [start0_d start_phase] pick_start0 ctrl_and
+Apick_start1 [start1_d start_phase] pick_start1 ctrl_and
+Apick_start2 [start2_d start_phase] pick_start2 ctrl_and
+Apick_start3 [start3_d start_phase] pick_start3 ctrl_and
+Apick_start4 [start4_d start_phase] pick_start4 ctrl_and
+Apick_later0 [late0 later_phase] pick_later0 ctrl_and
+Apick_later1 [late1 later_phase] pick_later1 ctrl_and
+Apick_later2 [late2 later_phase] pick_later2 ctrl_and
+Apick_later3 [late3 later_phase] pick_later3 ctrl_and
+Apick_later4 [late4 later_phase] pick_later4 ctrl_and
+Akeep0 [start0_d late0] keep0 ctrl_and
+Akeep1 [start1_d late1] keep1 ctrl_and
+Akeep2 [start2_d late2] keep2 ctrl_and
+Akeep3 [start3_d late3] keep3 ctrl_and
+Akeep4 [start4_d late4] keep4 ctrl_and
+Asel0 [pick_start0 pick_later0 keep0] sel0_d ctrl_or
+Asel1 [pick_start1 pick_later1 keep1] sel1_d ctrl_or
+Asel2 [pick_start2 pick_later2 keep2] sel2_d ctrl_or
+Asel3 [pick_start3 pick_later3 keep3] sel3_d ctrl_or
+Asel4 [pick_start4 pick_later4 keep4] sel4_d ctrl_or
 
 * bridge outputs
 Aoutputs [en_d ph_d ofs_d swap_d sel0_d sel1_d sel2_d sel3_d sel4_d en_d]

@@ -8,14 +8,29 @@
 .param crystal=50
 .param rm=125
 
-* control
-.param start_code=17 run_code=31 count=68 blank=2.5n
+* control, with the codes, counts and blanking of each crystal
+.param start_code={crystal == 14 ? 4 : 17}
+.param mid_code={crystal == 14 ? 22 : 31}
+.param run_code={crystal == 14 ? 22 : 31}
+.param count={crystal == 14 ? 27 : 68}
+.param run_count={crystal == 14 ? 27 : 68}
+.param blank={crystal == 14 ? 12.5n : 2.5n}
 .param offset_time=80n inject_time=3.4u settle=2n last_ph=0
 
-* bridge and comparator
+* bridge
 .param unit_r=2500 spread=1 rground=10 gleak=1n
-.param offset=0 tcomp=0.5n tnonoverlap=0.1n tdrv=0.2n
-.param sharpness=20u cdecouple=100p cpin=0.5p csubstrate=10p tedge=20p
+.param tnonoverlap=0.1n tdrv=0.2n trecycle=0 rrecycle=10
+.param cdecouple=100p cpin=0.5p csubstrate=10p tedge=20p
+
+* Quench at the rise of EN, an ideal pull-up that stops below VDD. It is off
+* while tquench is 0.
+.param quench_residual=0.6 rquench=50 tquench=0
+
+* Comparator 1 has a fixed delay. Comparator 2 is two limiting stages with
+* single poles and an inverter chain, with its bandwidth scaled by bandwidth.
+.param comparator=1
+.param offset=0 lead=0 tcomp=0.5n kick_extra=0 sharpness=20u
+.param stage_gain=20 stage_swing=0.3 pole1=100meg pole2=200meg bandwidth=1 tchain=0.2n
 
 * crystal constants for the figures
 .param motional_l={crystal == 14 ? 9.076m : 1.18m}
@@ -23,7 +38,7 @@
 
 * time steps
 .param tstop={offset_time + settle + inject_time + 20n}
-.param tmax={0.0025/series_f}
+.param tmax={0.001/series_f}
 
 * supply
 Vsupply vdd_source 0 {vdd}
@@ -47,8 +62,9 @@ Xcrystal xa xb 0 crystal50 rm={rm}
 
 * control
 Xcontrol cmp en ph ofs swap sel0 sel1 sel2 sel3 sel4 qen vdd vss inj_ctrl
-+ start_code={start_code} run_code={run_code} count={count} blank={blank}
-+ offset_time={offset_time} inject_time={inject_time} settle={settle} last_ph={last_ph}
++ start_code={start_code} mid_code={mid_code} run_code={run_code} count={count}
++ run_count={run_count} blank={blank} offset_time={offset_time}
++ inject_time={inject_time} settle={settle} last_ph={last_ph}
 
 * normalize the control pins
 Ben_norm en_norm 0 V = v(en, vss)/v(vdd, vss)
@@ -63,18 +79,29 @@ Bsel4_norm sel4_norm 0 V = v(sel4, vss)/v(vdd, vss)
 
 * Delay through the drivers in XSPICE bridges, because a transmission line
 * rings after a sharp edge. The late copy of PH turns a switch on and the
-* early copy turns it off, so each half-bridge breaks before it makes.
+* early copy turns it off, so each half-bridge breaks before it makes. With
+* recycling the break is longer by trecycle, and XA is shorted to XB in its
+* middle.
 .model driver_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay={tdrv} fall_delay={tdrv})
 .model driver_late adc_bridge(in_low=0.5 in_high=0.5
-+ rise_delay={tdrv + tnonoverlap} fall_delay={tdrv + tnonoverlap})
++ rise_delay={tdrv + tnonoverlap + trecycle} fall_delay={tdrv + tnonoverlap + trecycle})
+.model driver_short_on adc_bridge(in_low=0.5 in_high=0.5
++ rise_delay={tdrv + tnonoverlap/2} fall_delay={tdrv + tnonoverlap/2})
+.model driver_short_off adc_bridge(in_low=0.5 in_high=0.5
++ rise_delay={tdrv + tnonoverlap/2 + trecycle} fall_delay={tdrv + tnonoverlap/2 + trecycle})
+.model quench_end adc_bridge(in_low=0.5 in_high=0.5 rise_delay={tdrv + tquench} fall_delay={tdrv})
 .model driver_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=2f
 + t_rise={tedge} t_fall={tedge})
 Adrivers [en_norm ph_norm ofs_norm swap_norm sel0_norm sel1_norm sel2_norm sel3_norm sel4_norm]
 + [en_d ph_d ofs_d swap_d sel0_d sel1_d sel2_d sel3_d sel4_d] driver_in
 Adriver_late [ph_norm] [ph_late_d] driver_late
-Adriver_out [en_d ph_d ph_late_d ofs_d swap_d sel0_d sel1_d sel2_d sel3_d sel4_d]
-+ [en_drv ph_early ph_late ofs_drv swap_drv sel0_drv sel1_drv sel2_drv sel3_drv sel4_drv]
-+ driver_out
+Adriver_short_on [ph_norm] [ph_short_on_d] driver_short_on
+Adriver_short_off [ph_norm] [ph_short_off_d] driver_short_off
+Aquench_end [en_norm] [en_quench_d] quench_end
+Adriver_out [en_d ph_d ph_late_d ofs_d swap_d sel0_d sel1_d sel2_d sel3_d sel4_d
++ ph_short_on_d ph_short_off_d en_quench_d]
++ [en_drv ph_early ph_late ofs_drv swap_drv sel0_drv sel1_drv sel2_drv sel3_drv sel4_drv
++ ph_short_on ph_short_off en_quench] driver_out
 
 * sense code
 Bcode code 0 V = v(sel0_drv) + 2*v(sel1_drv) + 4*v(sel2_drv) + 8*v(sel3_drv) + 16*v(sel4_drv)
@@ -91,21 +118,67 @@ Bhigh_b vdd xb I = v(vdd, xb)*(v(en_drv)*(1 - v(ph_early))*(1 - v(ph_late))*v(co
 Blow_a xa vss I = v(xa, vss)*(v(en_drv)*(1 - v(ph_early))*(1 - v(ph_late))/rground + gleak)
 Blow_b xb vss I = v(xb, vss)*(v(en_drv)*v(ph_early)*v(ph_late)/rground + gleak)
 
-* input matrix
+* recycling switch
+Brecycle xa xb I = v(xa, xb)*v(en_drv)*abs(v(ph_short_on) - v(ph_short_off))/rrecycle
+
+* Quench the on-side node at the rise of EN. It only pulls up, and stops at
+* quench_residual below VDD.
+Bquench_a vdd xa I = v(en_drv)*(1 - v(en_quench))*v(ph_late)
++ *max(v(vdd) - quench_residual - v(xa), 0)/rquench
+Bquench_b vdd xb I = v(en_drv)*(1 - v(en_quench))*(1 - v(ph_late))
++ *max(v(vdd) - quench_residual - v(xb), 0)/rquench
+
+* Input matrix. The reference is the Kelvin VDD less the designed-in lead,
+* and both inputs go to VDD during OFS.
 Bon_side on_side 0 V = v(ph_early)*v(xa) + (1 - v(ph_early))*v(xb)
 Bsensed sensed 0 V = v(ofs_drv)*v(vdd) + (1 - v(ofs_drv))*v(on_side)
-Bplus plus 0 V = (1 - v(swap_drv))*v(sensed) + v(swap_drv)*v(vdd)
-Bminus minus 0 V = v(swap_drv)*v(sensed) + (1 - v(swap_drv))*v(vdd)
+Breference reference 0 V = v(vdd) - (1 - v(ofs_drv))*lead
+Bplus plus 0 V = (1 - v(swap_drv))*v(sensed) + v(swap_drv)*v(reference)
+Bminus minus 0 V = v(swap_drv)*v(sensed) + (1 - v(swap_drv))*v(reference)
+
+* voltage across the sense switch that is on, for the ramp figures
+Bacross across 0 V = v(on_side) - v(vdd)
+
+.if (comparator == 2)
+* Two limiting stages, each a tanh of the stage's gain and swing into one pole
+Bstage1 0 stage1 I = 0.5*stage_swing*tanh(stage_gain*(v(plus, minus) + offset)/(0.5*stage_swing))
+Rstage1 stage1 0 1
+Cstage1 stage1 0 {1/(8*atan(1)*pole1*bandwidth)}
+Bstage2 0 stage2 I = 0.5*stage_swing*tanh(stage_gain*v(stage1)/(0.5*stage_swing))
+Rstage2 stage2 0 1
+Cstage2 stage2 0 {1/(8*atan(1)*pole2*bandwidth)}
+Bcompare 0 compare I = 0.5 + 0.5*tanh(v(stage2)/sharpness)
+.model comparator_delay adc_bridge(in_low=0.5 in_high=0.5 rise_delay={tchain} fall_delay={tchain})
+.else
+Bcompare 0 compare I = 0.5 + 0.5*tanh((v(plus, minus) + offset)/sharpness)
+.model comparator_delay adc_bridge(in_low=0.5 in_high=0.5 rise_delay={tcomp} fall_delay={tcomp})
+.endif
 
 * Give the comparator output a 5 ps lag, so that the time step shrinks at
 * its edges and the delay bridge sees each crossing on time.
-Bcompare 0 compare I = 0.5 + 0.5*tanh((v(plus, minus) + offset)/sharpness)
 Rcompare compare 0 1
 Ccompare compare 0 5p
 
+* Delay the first decision by kick_extra more than the others. The kick ends
+* at the first fall of PH, so this holds for starts with last_ph at 0.
+.model kick_delay adc_bridge(in_low=0.5 in_high=0.5
++ rise_delay={(comparator == 2 ? tchain : tcomp) + kick_extra}
++ fall_delay={(comparator == 2 ? tchain : tcomp) + kick_extra})
+.model kick_latch d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model kick_gate d_and(rise_delay=1p fall_delay=1p)
+.model kick_or d_or(rise_delay=1p fall_delay=1p)
+.model kick_inv d_inverter(rise_delay=1p fall_delay=1p)
+.model kick_one d_pullup
+
 * comparator delay
-.model comparator_delay adc_bridge(in_low=0.5 in_high=0.5 rise_delay={tcomp} fall_delay={tcomp})
-Acompare [compare] [compare_d] comparator_delay
+Acompare [compare] [compare_normal] comparator_delay
+Acompare_kick [compare] [compare_kick] kick_delay
+Akick_ph_fall ph_d ph_fall kick_inv
+Akick_one kick_high kick_one
+Akick_done kick_high ph_fall NULL NULL kick_done kick_pending kick_latch
+Akick_normal [compare_normal kick_done] compare_after kick_gate
+Akick_first [compare_kick kick_pending] compare_first kick_gate
+Akick_select [compare_after compare_first] compare_d kick_or
 Acompare_out [compare_d] [compare_late] driver_out
 Bcmp cmp 0 V = v(vss) + v(compare_late)*v(vdd, vss)
 
@@ -117,12 +190,15 @@ Rqen qen vss 1meg
 .csparam series_frequency={series_f}
 .csparam injection_time={inject_time}
 .csparam stop_time={tstop}
+.csparam threshold={-(lead + abs(offset))}
+.csparam blank_time={blank}
 
 * Merge breakpoints closer than 0.1 ps, because bridge events that nearly
-* coincide with a ramp end stop the transient with a tiny time step. Tighten
-* reltol, because the comparator resolves millivolts on 1.1 V nodes and the
-* default lets the decisions jitter by tens of picoseconds.
-.options minbreak=0.1p reltol=1e-4
+* coincide with a ramp end stop the transient with a tiny time step. Hold
+* the step under a thousandth of the period, because a bridge that reads a
+* node another bridge drives can miss its ramp and see the edge a whole step
+* late, which moves a single PH period by as much.
+.options minbreak=0.1p reltol=1e-3
 .tran 10p {tstop} 0 {tmax}
 
 .control
@@ -209,12 +285,41 @@ if periods lt 4
   let valid = 0
 end
 
+* Slope across the sense switch where it crosses the threshold after the
+* blanking, at the kick and at the first PH edge after 1 us. The crossings
+* inside the blanking are those of the recycling swing, not of a decision.
+let ramp_start = t_en_rise + blank_time
+let late_start = t_en_rise + 1u
+let t_late_edge = -1
+let t_kick = -1
+let t_late = -1
+meas tran t_late_edge when v(ph)=middle cross=1 td=$&late_start
+let ramp_late = t_late_edge + blank_time
+meas tran t_kick when v(across)=threshold rise=1 td=$&ramp_start
+meas tran t_late when v(across)=threshold rise=1 td=$&ramp_late
+let ramp_kick = 0
+let ramp_late_slope = 0
+if t_kick gt 0 and t_late_edge gt 0 and t_late gt 0
+  let slope = deriv(v(across))
+  meas tran ramp_kick find slope at=$&t_kick
+  meas tran ramp_late_slope find slope at=$&t_late
+else
+  echo "error: no threshold crossing for the ramp figures"
+  let valid = 0
+end
+let ramp_kick_mv_ns = ramp_kick*1e-6
+let ramp_1us_mv_ns = ramp_late_slope*1e-6
+let kick_crossing_ns = (t_kick - t_en_rise)*1e9
+
 * report
 if valid
   print growth_pct
   print period_err_pct
   print energy_nj
   print periods
+  print ramp_kick_mv_ns
+  print ramp_1us_mv_ns
+  print kick_crossing_ns
 else
   echo "error: figures withheld"
 end

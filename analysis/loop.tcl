@@ -1,0 +1,165 @@
+# Behavioural loop runs
+
+source [file join [file dirname [info script]] .. tests lib figures.tcl]
+
+namespace eval loop {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable model [file join $root benches model loop_ideal.sp]
+
+    # Ends of the sense array's spread. The raw array spreads as its unit does
+    # over the CI corners, and the tracked array as the reference resistor
+    # does over its res corners and temperature (analysis/tracking.tcl).
+    variable raw_spread {0.854 1.545}
+    variable tracked_spread {0.83 1.17}
+
+    # crystals, motional resistances and offsets in mV
+    variable crystals {50 14}
+    variable resistances {125 25}
+    variable offsets {0.1 1 3}
+}
+
+# Name the case of a crystal, Rm, end of the spread and signed offset
+proc loop::case_name {crystal rm end offset} {
+    set sign [expr {$offset < 0 ? "minus" : "plus"}]
+    set size [string map {. p} [format %g [expr {abs($offset)}]]]
+    return "loop_${crystal}_rm${rm}_${end}_$sign$size"
+}
+
+# Return the case matrix as a list of name and parameter pairs: both
+# crystals, both values of Rm, both ends of a spread, and each offset in
+# both latch states, at 1.1 V
+proc loop::matrix {low high {extra {}}} {
+    variable crystals
+    variable resistances
+    variable offsets
+    if {![string is double -strict $low] || ![string is double -strict $high] || $low <= 0 || $high < $low} {
+        error "spread ends \"$low\" and \"$high\" are not two positive numbers in order"
+    }
+    set cases {}
+    foreach crystal $crystals {
+        foreach rm $resistances {
+            foreach {end spread} [list fast $low slow $high] {
+                foreach size $offsets {
+                    foreach sign {1 -1} {
+                        set offset [expr {$sign * $size}]
+                        lappend cases [case_name $crystal $rm $end $offset] \
+                            [dict merge [dict create crystal $crystal vdd 1.1 rm $rm spread $spread offset ${offset}m] $extra]
+                    }
+                }
+            }
+        }
+    }
+    return $cases
+}
+
+# Write a deck that sets parameters of the loop model, with lines added
+# after them, and return its path
+proc loop::write_deck {folder name parameters {lines {}}} {
+    variable model
+    file mkdir $folder
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel "* $name"
+    puts $channel ".include $model"
+    dict for {key value} $parameters {
+        puts $channel ".param $key=$value"
+    }
+    foreach line $lines {
+        puts $channel $line
+    }
+    puts $channel ".end"
+    close $channel
+    return $path
+}
+
+# Run decks side by side, a fixed number at a time, calling report with the
+# path, the output, the exit status and the run time of each as it ends
+proc loop::run_decks {paths cores report} {
+    variable waiting $paths
+    variable running 0
+    variable done 0
+    variable callback $report
+    if {![llength $paths]} {
+        return
+    }
+    while {$running < $cores && [llength $waiting]} {
+        start_next
+    }
+    vwait [namespace current]::done
+}
+
+proc loop::start_next {} {
+    variable waiting
+    variable running
+    variable outputs
+    variable started
+    set path [lindex $waiting 0]
+    set waiting [lrange $waiting 1 end]
+    set channel [open |[list sh -c "cd '[file dirname $path]' && exec ngspice -b '[file tail $path]'" 2>@1] r]
+    fconfigure $channel -blocking 0
+    set outputs($path) ""
+    set started($path) [clock milliseconds]
+    incr running
+    fileevent $channel readable [list [namespace current]::collect $channel $path]
+}
+
+proc loop::collect {channel path} {
+    variable outputs
+    variable running
+    variable waiting
+    variable done
+    variable started
+    variable callback
+    append outputs($path) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    set seconds [expr {([clock milliseconds] - $started($path)) / 1000.0}]
+    incr running -1
+    if {[catch {{*}$callback $path $outputs($path) $status $seconds} message]} {
+        puts "fail [file rootname [file tail $path]]: its report failed with $message"
+    }
+    unset outputs($path)
+    if {[llength $waiting]} {
+        start_next
+    } elseif {$running == 0} {
+        set done 1
+    }
+}
+
+# Read the figures of one run as a dict, or fail with the reasons that the
+# deck printed
+proc loop::figures {output status} {
+    set found {}
+    foreach name {growth_pct period_err_pct energy_nj ramp_kick_mv_ns ramp_1us_mv_ns kick_crossing_ns} {
+        if {[catch {figure $output $name} value]} {
+            set reasons {}
+            foreach line [split $output \n] {
+                if {[regexp {^(error: |Error: )} $line] && ![string match "*measure*" $line]} {
+                    lappend reasons [string trim $line]
+                }
+            }
+            error [join [concat [list $value] $reasons] ", "]
+        }
+        dict set found $name $value
+    }
+    if {$status} {
+        error "ngspice ended with an error"
+    }
+    return $found
+}
+
+# Number of cores to run on
+proc loop::cores {} {
+    if {[info exists ::env(LOOP_CORES)]} {
+        set cores $::env(LOOP_CORES)
+    } elseif {[catch {exec nproc} cores]} {
+        set cores 1
+    }
+    if {![string is integer -strict $cores] || $cores < 1} {
+        error "core count \"$cores\" is not a positive integer"
+    }
+    return $cores
+}
