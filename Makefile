@@ -6,7 +6,7 @@ CELLS = $(PRIMITIVE_CELLS)
 KUSEL = $(wildcard kusel/*.tcl)
 LAYOUT_CHECKS = cc_pair_tc:d1:d2 guard_ring_tc:d1:d2 mirror_tc:din:dout switch_array_tc
 
-.PHONY: all layouts netlists signoff release test check-layout analysis clean
+.PHONY: all layouts netlists signoff release test check-layout analysis loop-study clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -35,6 +35,10 @@ test: check-layout netlists
 
 analysis:
 	tclsh analysis/injection.tcl
+	tclsh analysis/tracking.tcl
+
+loop-study:
+	tclsh analysis/loop_study.tcl
 
 check-layout: layouts
 	CHECKS="$(LAYOUT_CHECKS)" $(MAGIC) cells/check.tcl </dev/null

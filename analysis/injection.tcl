@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root analysis lib.tcl]
+source [file join $root analysis loop.tcl]
 set folder [file join $root build analysis]
 file mkdir $folder
 
@@ -20,14 +21,21 @@ set period_limit 0.005
 set step_limit 0.7e-6
 set design_offset 3e-3
 set spec_offset 6e-3
-set delays {comparator 0.5e-9 control 0.2e-9 nonoverlap 0.1e-9 drivers 0.2e-9}
+set delays {comparator 0.5e-9 control 0.2e-9 nonoverlap 0.1e-9 recycling 0.4e-9 drivers 0.2e-9}
+set kick_residual 0.6
 set unit_ohm 2500.0
 set unit_w 5.8
 set unit_l 0.7
 set ground_ohm 10.0
-set comparator_current 100e-6
 set quench_gate_f 60e-15
 set taper 1.33
+set energy_limit 12e-9
+set energy_reserve 1e-9
+set recycle_ohm 10.0
+
+# Gate energy of a tracked unit against the present one at ff_hot_high, the
+# only CI corner at 1.3 V (analysis/tracking.tcl)
+set tracked_gate_factor 1.21
 set supply_l 4e-9
 set supply_r 0.4
 set ripple_limit 1e-3
@@ -119,13 +127,15 @@ foreach corner $ci_corners deck $decks {
     lappend unit_values $ohm
 }
 set tt_ohm [lindex [dict get $measured tt] 0]
-lassign [injection::extremes [lmap value $unit_values {expr {$value / $tt_ohm}}]] spread_low spread_high
+lassign [injection::extremes [lmap value $unit_values {expr {$value / $tt_ohm}}]] raw_low raw_high
+lassign $loop::tracked_spread spread_low spread_high
 say [format "  %-14s %10s %8s %14s %12s" corner "unit ohm" "x tt" "nfet ohm um" "unit cgg fF"]
 foreach corner $ci_corners {
     lassign [dict get $measured [dict get $corner name]] ohm nfet cgg
     say [format "  %-14s %10.1f %8.3f %14.1f %12.2f" [dict get $corner name] $ohm [expr {$ohm / $tt_ohm}] $nfet [expr {$cgg * 1e15}]]
 }
-say [format "  spread x%.3f to x%.3f of tt" $spread_low $spread_high]
+say [format "  spread x%.3f to x%.3f of tt" $raw_low $raw_high]
+say [format "  The array tracks a poly reference, so the windows below take its spread, x%.3f to x%.3f." $spread_low $spread_high]
 say
 
 # loop delay
@@ -197,15 +207,15 @@ foreach crystal $crystals {
 say
 
 # code window
-say [format "Code window at 1.1 V, loop delay %.1f ns, spread x%.3f to x%.3f, unit %.0f ohm (code n gives unit / n)" \
-    [expr {$loop_delay * 1e9}] $spread_low $spread_high $unit_ohm]
+say [format "Code window at 1.1 V, loop delay %.2f ns, spread x%.3f to x%.3f, unit %.0f ohm (code n gives unit / n), kick from %.1f V below VDD" \
+    [expr {$loop_delay * 1e9}] $spread_low $spread_high $unit_ohm $kick_residual]
 set chosen {}
 foreach crystal $crystals {
     set name [dict get $crystal name]
     set im [injection::kick_current $crystal 1.1]
-    set rmax [injection::rmax $crystal physical $im 1.1 $loop_delay]
+    set rmax [injection::rmax $crystal physical $im $kick_residual $loop_delay]
     foreach offset [list $design_offset $spec_offset] {
-        set rmin [injection::rmin $crystal physical $im 1.1 $offset]
+        set rmin [injection::rmin $crystal physical $im $kick_residual $offset]
         set low [expr {$rmin / $spread_low}]
         set high [expr {$rmax / $spread_high}]
         set codes {}
@@ -316,8 +326,9 @@ foreach crystal $crystals {
 say
 
 # energy
-say "Energy over 3.4 us at 1.3 V, term by term, in nJ"
+say "Energy over 3.4 us at 1.3 V without recycling, term by term, in nJ"
 lassign [dict get $measured tt] tt_unit tt_nfet tt_cgg
+set gate_per_area [expr {$tt_cgg / ($unit_w * $unit_l)}]
 set ground_w [expr {$tt_nfet / $ground_ohm}]
 say [format "  from the tt run: unit gate %.2f fF, ground switch %.1f um for %.0f ohm" [expr {$tt_cgg * 1e15}] $ground_w $ground_ohm]
 foreach crystal $crystals {
@@ -327,14 +338,13 @@ foreach crystal $crystals {
     set cp [dict get $crystal cp]
     set node [expr {[dict get $crystal ctot] - $cp}]
     set run [dict get $chosen $name run]
-    set gates [expr {$run * $tt_cgg + $ground_w * 0.35 * $tt_cgg / ($unit_w * $unit_l)}]
+    set gates [expr {$run * $tt_cgg + $ground_w * 0.35 * $gate_per_area}]
     set theta_run [injection::loop_phase $crystal [expr {$unit_ohm / $run}] $loop_delay]
     foreach rm $motional_resistances {
         set final [expr {[injection::lossy_current $crystal $vdd $inject_time $rm] * cos($theta_run)}]
         set terms [dict create \
             "Cp and pads" [expr {$flips * (2 * $cp + $node) * $vdd * $vdd}] \
             "switch gates" [expr {$flips * $taper * $gates * $vdd * $vdd}] \
-            "comparator and bias" [expr {$comparator_current * $vdd * ($inject_time + $offset_phase)}] \
             "quench and drivers" [expr {$flips * $taper * $quench_gate_f * $vdd * $vdd}] \
             "crystal stored" [expr {0.5 * [dict get $crystal lm] * $final * $final}] \
             "conduction" [expr {($rm + $unit_ohm / $run + $ground_ohm) * $final * $final * $inject_time / 6}]]
@@ -344,14 +354,76 @@ foreach crystal $crystals {
             set total [expr {$total + $value}]
             append line [format " %s %.2f," $term [expr {$value * 1e9}]]
         }
-        say [format "%s total %.2f (limit 12)" $line [expr {$total * 1e9}]]
-        set recycled [expr {$total - 0.5 * [dict get $terms "Cp and pads"]}]
-        if {12e-9 - $total < 1e-9} {
-            say [format "  %-6s Rm %3d: margin %.2f nJ is under 1 nJ, so the design needs the charge-recycling switch; with it the total is %.2f nJ" \
-                $name $rm [expr {(12e-9 - $total) * 1e9}] [expr {$recycled * 1e9}]]
+        say [format "%s total %.2f before the comparator (limit 12)" $line [expr {$total * 1e9}]]
+    }
+}
+say
+
+# Measure the loop's own energy with recycling at 1.3 V, which holds the
+# crystal's node charging, its stored energy and the conduction loss
+say [format "Energy over 3.4 us at 1.3 V with recycling (%.2f ns, %.0f ohm), and the comparator current that it leaves" \
+    [expr {[dict get $delays recycling] * 1e9}] $recycle_ohm]
+set energy_folder [file join $folder energy]
+set paths {}
+foreach crystal_mhz $loop::crystals {
+    foreach rm $motional_resistances {
+        foreach end {fast slow} spread $loop::tracked_spread {
+            lappend paths [loop::write_deck $energy_folder energy_${crystal_mhz}_rm${rm}_$end \
+                [dict create crystal $crystal_mhz vdd 1.3 rm $rm spread $spread offset 3m \
+                    trecycle [dict get $delays recycling] rrecycle $recycle_ohm]]
         }
     }
 }
+set loop_energy {}
+proc keep_energy {path output status seconds} {
+    global loop_energy
+    set name [file rootname [file tail $path]]
+    if {[catch {loop::figures $output $status} figures]} {
+        error "the loop run $name failed: $figures"
+    }
+    dict set loop_energy $name [dict get $figures energy_nj]
+}
+loop::run_decks $paths [loop::cores] keep_energy
+if {[dict size $loop_energy] != [llength $paths]} {
+    error "[expr {[llength $paths] - [dict size $loop_energy]}] loop energy runs gave no figure"
+}
+
+# Size the recycling switch at full drive and boost its gate to twice VDD,
+# which costs four times a VDD swing, because both of its ends pass through
+# mid-rail during the swap, where an n-channel device with its gate at VDD
+# hardly conducts
+set recycle_w [expr {$tt_nfet / $recycle_ohm}]
+say [format "  recycling switch %.0f um of nfet_01v8_lvt for %.0f ohm with its gate boosted to 2 VDD; tracked unit gates x%.2f" $recycle_w $recycle_ohm $tracked_gate_factor]
+foreach crystal $crystals crystal_mhz $loop::crystals {
+    set name [dict get $crystal name]
+    set vdd 1.3
+    set flips [expr {2 * [dict get $crystal frequency] * $inject_time}]
+    set run [dict get $chosen $name run]
+    set gates [expr {$run * $tt_cgg * $tracked_gate_factor + $ground_w * 0.35 * $gate_per_area \
+        + 4 * $recycle_w * 0.35 * $gate_per_area}]
+    set least_current 1.0
+    foreach rm $motional_resistances {
+        set loop_nj [tcl::mathfunc::max {*}[lmap end {fast slow} {dict get $loop_energy energy_${crystal_mhz}_rm${rm}_$end}]]
+        set terms [dict create \
+            "loop" [expr {$loop_nj * 1e-9}] \
+            "switch gates" [expr {$flips * $taper * $gates * $vdd * $vdd}] \
+            "quench and drivers" [expr {$flips * $taper * $quench_gate_f * $vdd * $vdd}]]
+        set total 0.0
+        set line [format "  %-6s Rm %3d:" $name $rm]
+        dict for {term value} $terms {
+            set total [expr {$total + $value}]
+            append line [format " %s %.2f," $term [expr {$value * 1e9}]]
+        }
+        set left [expr {$energy_limit - $energy_reserve - $total}]
+        set current [expr {$left / ($vdd * ($inject_time + $offset_phase))}]
+        set least_current [expr {min($least_current, $current)}]
+        say [format "%s total %.2f nJ; with %.0f nJ in hand, %.2f nJ or %.0f uA is left for the comparator and bias" \
+            $line [expr {$total * 1e9}] [expr {$energy_reserve * 1e9}] [expr {$left * 1e9}] [expr {$current * 1e6}]]
+    }
+    dict set chosen $name comparator_current $least_current
+}
+say [format "  comparator and bias current that the energy leaves: %.0f uA (the lesser crystal)" \
+    [expr {min([dict get $chosen 50MHz comparator_current], [dict get $chosen 14MHz comparator_current]) * 1e6}]]
 say
 
 # decoupling
@@ -377,7 +449,7 @@ say [format "  chosen: %.2f nF in series with %.2f ohm (sqrt of L/C for %.0f nH)
 say
 
 # summary for the control
-say "Control parameters that the analysis proposes (the behavioural loop of tests/cases/loop_*.sp sets the final ones)"
+say "Control parameters that the analysis proposes (the behavioural loop sets the final ones)"
 foreach crystal $crystals {
     set name [dict get $crystal name]
     dict with chosen $name {

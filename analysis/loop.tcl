@@ -10,7 +10,11 @@ namespace eval loop {
     # over the CI corners, and the tracked array as the reference resistor
     # does over its res corners and temperature (analysis/tracking.tcl).
     variable raw_spread {0.854 1.545}
-    variable tracked_spread {0.83 1.17}
+    variable tracked_spread {0.829 1.175}
+
+    # margins that every case must keep
+    variable growth_least 45
+    variable period_most 0.4
 
     # crystals, motional resistances and offsets in mV
     variable crystals {50 14}
@@ -149,6 +153,49 @@ proc loop::figures {output status} {
         error "ngspice ended with an error"
     }
     return $found
+}
+
+# Judge a case's figures against the loop's margins
+proc loop::keeps_margins {figures} {
+    variable growth_least
+    variable period_most
+    foreach name {growth_pct period_err_pct} {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            error "no $name to judge"
+        }
+    }
+    return [expr {[dict get $figures growth_pct] >= $growth_least && [dict get $figures period_err_pct] <= $period_most}]
+}
+
+# Summarize the figures of a set of cases: how many keep the margins, the
+# least growth and the largest period error, each with its case. A case
+# that failed to run counts as missing both.
+proc loop::summary {results} {
+    set kept 0
+    set least {}
+    set largest {}
+    dict for {case figures} $results {
+        if {![dict exists $figures growth_pct]} {
+            set least [list 0.0 $case]
+            set largest [list Inf $case]
+            continue
+        }
+        if {[keeps_margins $figures]} {
+            incr kept
+        }
+        set growth [dict get $figures growth_pct]
+        set period [dict get $figures period_err_pct]
+        if {![llength $least] || $growth < [lindex $least 0]} {
+            set least [list $growth $case]
+        }
+        if {![llength $largest] || $period > [lindex $largest 0]} {
+            set largest [list $period $case]
+        }
+    }
+    if {![dict size $results]} {
+        error "no cases to summarize"
+    }
+    return [list $kept $least $largest]
 }
 
 # Number of cores to run on

@@ -12,7 +12,8 @@ covers the case in this repository. You should read the last column as the
 state of the repository today. It contains the primitive set, the hand
 analysis, the XSPICE control and a behavioural loop, but none of the
 injector's circuits, so the rows name what covers each case now and what will
-cover it once the part exists.
+cover it once the part exists. A third table holds the review of the loop
+architecture that the behavioural loop chose.
 
 Findings
 --------
@@ -57,10 +58,12 @@ Findings
        array is made to track a reference (replica-biased gate drive), or the
        code becomes a per-die trim that the bench emulates and the datasheet
        states.
-     - The code window of ``make analysis`` over the spread measured at the
-       CI corners, and ``tests/loop.tcl``, which confirms the start code, run
-       code and count of each crystal at both ends of that spread. The start
-       benches at every corner follow once the injector exists.
+     - The loop architecture study of the hand analysis, which found that
+       no code held the raw array's spread and chose the tracking array with
+       recycling, and ``tests/loop.tcl``, which runs the 48 cases at both
+       ends of the tracked spread with offsets of 0.1 mV, 1 mV and 3 mV. The
+       start benches at every corner, with the kit's res corners added,
+       follow once the injector exists.
    * - 3
      - Blocker
      - With both inputs at VDD and diode-connected PMOS loads, the input pair
@@ -85,8 +88,8 @@ Findings
        flip-flop on the detection edge (CMP XOR SWAP) only, blanked until the
        input matrix has switched and during the quench pulse. The planted
        fault inverts the one latched bit that feeds both uses.
-     - The cases of ``tests/loop.tcl`` with +3 mV and -3 mV of offset, which
-       set the latch each way, and the latch checks of ``tests/control.tcl``.
+     - The cases of ``tests/loop.tcl``, each offset in both signs, which set
+       the latch each way, and the latch checks of ``tests/control.tcl``.
        The ``growth_mc`` row follows once the injector exists.
    * - 5
      - Major
@@ -96,7 +99,7 @@ Findings
        budgeted figure for logic that could be built, and the loop budget has
        a line for the control. The delay from a CMP edge to the bridge gates
        is measured once.
-     - ``tests/control.tcl``, which measures 150.5 ps from a CMP edge to the
+     - ``tests/control.tcl``, which measures 190.5 ps from a CMP edge to the
        PH edge against the control's 0.2 ns share.
    * - 6
      - Major
@@ -222,3 +225,203 @@ For this reason the design target of the comparator is an offset of 1 mV
 (1 sigma), half the limit of the specification, which keeps its 3-sigma offset
 inside the window. The analysis will report the 6 mV case as it stands, and
 the ``growth_mc`` row will judge the spread of the drawn comparator.
+
+Review of the loop tolerance
+----------------------------
+
+After the hand analysis and the behavioural loop landed, a two-stage
+comparator model that meets the delay row was put into the loop and failed
+it. The plan was changed to judge the comparator in the loop, and that change
+went to one reviewer with the requirements and the plan. Its five findings
+are numbered on from the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 12
+     - Blocker
+     - The start at the slow end of the spread worked only because of the
+       lead that a 3 mV threshold gives. At 50 MHz and x1.545 the period
+       error was 0.53 % at 2 mV and 1.355 % at 0.2 mV, and the corner runs
+       use the nominal comparator, so the start rows would fail at
+       ss_hot_low and sf_cold_low on a correct design.
+     - The loop architecture was chosen again in the behavioural loop over
+       offsets of 0.1 mV, 1 mV and 3 mV in both latch states, both spread
+       ends and both crystals. The tracking array with recycling was chosen,
+       with new codes, and the kit's res corners were added to the
+       configurations.
+     - The loop architecture study of the hand analysis, and the 48
+       cases of ``tests/loop.tcl``, which all keep 45 % and 0.4 %. The start
+       rows at every corner follow once the injector exists.
+   * - 13
+     - Major
+     - The phase budget of the plan admitted comparators that fail in the
+       loop, because tan(theta) / (w t) understates the worst single period
+       by about 2.4.
+     - The comparator's limits come from the loop: the largest delay on
+       each ramp with which every case keeps its margins.
+     - The delay limits and ramps of the hand analysis (Comparator in the
+       loop). The comparator's own loop cases follow with the comparator.
+   * - 14
+     - Major
+     - The comparator's allowance counted 3.4 nJ of recycling, but a 0.1 ns
+       short behind the 2 nH bond wires saves under 1 nJ.
+     - The recycling time was chosen in the loop with the bond wires in
+       place (0.4 ns through 10 ohm) and counted in the loop delay, and the
+       comparator current is what the energy leaves with 1 nJ in hand.
+     - The recycling table and the energy section of the hand analysis.
+       See also finding 19.
+   * - 15
+     - Minor
+     - The quench fired only on PH edges, so the kick saw the full VDD step
+       and the start window admitted codes above the kick's Rmax.
+     - The one-shot also fires at the rise of EN.
+     - The kick quench of the behavioural loop (0.6 V below VDD for 1 ns),
+       which every loop case runs with, and the start window of
+       ``make analysis``, taken from a 0.6 V step. The quench study follows
+       with the bridge.
+   * - 16
+     - Minor
+     - The delay bench's ramps were steeper than the loop's, and its worst
+       figure was the kick's.
+     - The delay bench prints one delay for each of the loop's ramps, with
+       the slopes that the loop measures.
+     - The ramp table of the hand analysis (0.174 and 0.081 mV/ns at the
+       kick, 9.13 and 0.594 mV/ns after 1 us), and ``tests/loop_model.tcl``,
+       which checks the kick's slope against equation (4). The delay bench
+       follows with the comparator.
+
+Review of the loop architecture
+-------------------------------
+
+Before the tracking array with recycling was adopted, one reviewer was given
+only the specification, the plan and the change, and tried to break it with
+concrete cases in the behavioural loop, with a square-law sense switch, an
+n-channel recycling switch, supply ripple and other variants of its own. It
+reran the reference cases and got the same figures. Its findings follow,
+with growth and period error at 1.1 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 17
+     - Blocker
+     - The loop fails abruptly just past the 3 mV at which the matrix
+       stops. At 14.318 MHz and x0.83 it keeps 94.7 % and 0.21 % at 3 mV but
+       gives 76.5 % and 63.6 % at 3.5 mV and 13 % at 4 mV. At 50 MHz the fast
+       end fails at 5 mV. The first decisions at the start code come before
+       T/4, the crystal holds only 12.6 uA when the fixed count steps to the
+       run code, and the run code then relaxes at the blanking rate. 1 mV of
+       supply ripple or a replica error to x0.78 reaches the same edge at
+       3 mV. The specification allows 6 mV at 3 sigma, and no row sees it,
+       because ``growth_mc`` runs at 50 MHz.
+     - Open. Start code 2 at 14.318 MHz, a later step (27 decisions) and a
+       middle code of 8 were tried and still relax at 3.5 mV. The step to
+       the run code should wait until the loop stops relaxing, for example
+       by counting only decisions that come after the blanking, or the
+       comparator's offset should be cancelled rather than only its sign
+       latched.
+     - ``tests/cases/loop_14_fast_3p5mv.sp`` and ``loop_14_fast_6mv.sp``,
+       listed misses in the pending list.
+   * - 18
+     - Major
+     - The model's sense switch is a linear resistor. A tracked unit is held
+       to its resistance at a 10 mV drop only, and at ss, 85 C, its current
+       at a 0.3 V drop is 0.65 of the linear one (a square law with a 0.46 V
+       saturation fits it within 0.02). At 50 MHz, x1.17 and 0.1 mV this
+       gives 56.5 % and 0.495 %.
+     - Open. The bridge puts the kit's device into the loop, and the codes
+       are judged again with it.
+     - ``tests/cases/loop_50_slow_square_law.sp`` (``switch_vsat`` in the
+       loop model), a listed miss.
+   * - 19
+     - Major
+     - The 10 ohm recycling switch carries the 50 MHz slow end (without it
+       14 %, with 30 ohm 0.78 %), and the analysis sized it as an n-channel
+       device that conducts at half its drive near mid-rail. The kit's
+       nfet_01v8_lvt with its gate at 1.1 V gives 2.79 kohm um at full drive
+       but 319 kohm um at mid-rail. An n-channel switch of 5.8 ohm at full
+       drive with a 0.70 V threshold gives 0.425 %, and with the square-law
+       sense switch 49.5 % and 0.705 %, which fails the row.
+     - Open. The energy section now sizes the switch at full drive with its
+       gate boosted to twice VDD, a hand figure until the bridge draws it.
+       The codes are judged again with the drawn switch.
+     - ``tests/cases/loop_50_slow_device_switches.sp`` (``recycle_vt``), a
+       listed miss.
+   * - 20
+     - Major
+     - No supply ripple is budgeted. With 2 mV at 30 MHz the 14.318 MHz
+       slow end with 0.1 mV gives 0.545 %, and at 50 MHz 10 mV at 33 MHz
+       gives 1.405 %, because the start code's kick signal is only 1 mV to
+       2 mV.
+     - Open. The start benches print ``ripple_mv``, and the decoupling is
+       sized against it.
+     - ``tests/cases/loop_14_slow_ripple.sp`` (``ripple`` in the loop
+       model), a listed miss.
+   * - 21
+     - Minor
+     - A detection still asserted when the blanking ended toggled PH, so a
+       comparator that had not yet recovered from the flip would toggle PH
+       again. With a 2.6 ns comparator PH toggled every 3.58 ns.
+     - Fixed. The control arms only once the detection has been seen low
+       after each PH edge.
+     - ``tests/control.tcl`` (``control_held_once``), which fails without
+       the fix.
+   * - 22
+     - Minor
+     - The two latch states are mirror images in the model, so the 48 cases
+       are 24 distinct ones. The tracked spread was rounded inward (x0.83 and
+       x1.17 against x0.829 and x1.175). 2 pF of pad capacitance gives
+       0.505 %. The deck's message said two periods where it checks four.
+       ``tests/loop.tcl`` adds about 50 runs to CI.
+     - The matrix now runs at x0.829 and x1.175, the message is corrected,
+       and the CPU time of ``make test`` is measured in the CI note. The
+       pad capacitance is the crystal model's and is not changed here.
+     - ``tests/loop_lib.tcl`` for the matrix, and the CI run time.
+
+One more case was found while the findings above were checked, and is
+numbered on:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 23
+     - Major
+     - Toggling PH on a detection still asserted when the blanking ends
+       removes the offset margin past 3 mV. At 14.318 MHz, x0.829 and
+       3.5 mV the control that dropped such a detection kept 91.2 % and
+       0.252 %, and this control gives 76.5 % and 63.6 %, because it toggles
+       on every premature detection and the loop locks to the blanking rate.
+       With the old codes the same holds at 3 mV. At 4 mV the old control
+       froze PH and this one relaxes, so neither starts.
+     - Open. Wait a hold time after the blanking before acting on a
+       detection that was already asserted, so that a premature detection
+       is dropped as before and only one that stays asserted breaks the
+       stall. The arming gate is on the decision path, and the control's
+       0.2 ns share leaves about 10 ps for it.
+     - ``tests/cases/loop_14_fast_3p5mv.sp``, a listed miss, and
+       ``loop_14_fast_4mv.sp``, which checks only that PH keeps toggling.
+
+The reviewer's runs that held: 1.3 V at both ends and both crystals,
+a replica error to x1.25, bond wires of 1 nH and 3 nH, recycling for 0.3 ns
+and 0.6 ns or through 15 ohm, a quench residual of 0.8 V or a 0.3 ns quench,
+restarts from a running crystal, and a 5 ps time step (0.305 % against
+0.31 %). With the fixed comparator 0.75 ns gave 0.375 % and 1 ns 0.485 %.

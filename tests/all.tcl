@@ -13,7 +13,10 @@ set scripts [list \
     [list tests/array_hand.tcl tclsh] \
     [list tests/analysis.tcl tclsh] \
     [list tests/analysis_sims.tcl tclsh] \
+    [list tests/tracking.tcl tclsh] \
     [list tests/control.tcl tclsh] \
+    [list tests/loop_lib.tcl tclsh] \
+    [list tests/loop_model.tcl tclsh] \
     [list tests/loop.tcl tclsh]]
 
 # Read the misses that the pending list keeps open

@@ -88,7 +88,7 @@ close $channel
 if {[catch {
     set budget [library_param $library control_budget]
     set path_delay [expr {[library_param $library t_adc] + [library_param $library t_xor] \
-        + [library_param $library t_ff] + [library_param $library t_dac]/2}]
+        + [library_param $library t_and] + [library_param $library t_ff] + [library_param $library t_dac]/2}]
 } message]} {
     puts "fail control_budget: $message"
     set budget 0
@@ -123,15 +123,18 @@ foreach {level swap} {high 0 low 1} {
     check_bits control_en_bits_$level $output en {60 0 85 1 160 1 185 0 199 0}
     check_bits control_qen_bits_$level $output qen {60 0 85 1 160 1 185 0 199 0}
     check_bits control_swap_$level $output swap [list 85 $swap 111 $swap 160 $swap 199 $swap]
-    check_bits control_decisions_$level $output ph {60 1 85 1 105 0 111 1 135 0 160 1}
+    check_bits control_decisions_$level $output ph {60 1 85 1 105 0 111 1 135 1 160 0}
+    check_bits control_held_once_$level $output ph {153 0 160 0}
 
-    # blanking and the end of injection
+    # A detection that ends inside the blanking is dropped, and one that is
+    # still asserted when the blanking ends toggles PH then
     check_bits control_blank_pulse_$level $output ph {105 0}
-    check_bits control_blank_held_$level $output ph {111 1 115 1}
-    check_bits control_frozen_$level $output ph {185 0 199 0}
+    check_bits control_blank_held_$level $output ph {111 1 113 0 115 0}
+    check_range control_blank_end_$level $output held_ns 2.0 2.3 ns
+    check_bits control_frozen_$level $output ph {185 1 199 1}
 
-    # codes before and after the step
-    foreach {sample code} {115 5 135 26} {
+    # start, middle and run codes
+    foreach {sample code} {125 5 140 12 160 26} {
         if {[catch {figure $output code_$sample} value]} {
             puts "fail control_code_${sample}_$level: $value"
         } elseif {$value != $code} {
@@ -147,5 +150,5 @@ puts "  control deck after a start that left PH high"
 if {[catch {run_case high 1} output]} {
     puts "fail control_restart: $output"
 } else {
-    check_bits control_restart $output ph {60 0 85 0 185 1}
+    check_bits control_restart $output ph {60 0 85 0 185 0}
 }

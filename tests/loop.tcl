@@ -4,17 +4,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root analysis loop.tcl]
 set folder [file join $root build tests loop]
 
-# run the matrix at the ends of the raw spread
-lassign $loop::raw_spread low high
-
-# growth and period error that every case must keep
-set growth_least 45
-set period_most 0.4
+# run the matrix at the ends of the tracked spread
+lassign $loop::tracked_spread low high
 
 # Judge one run against the loop's margins. A case that says "expect:
 # toggling" must only keep PH toggling after the first microsecond.
 proc judge {path output status seconds} {
-    global growth_least period_most
     set name [file rootname [file tail $path]]
     puts "  $name ended after [format %.0f $seconds] s"
     if {[catch {loop::figures $output $status} figures]} {
@@ -29,7 +24,7 @@ proc judge {path output status seconds} {
     close $channel
     if {$toggling} {
         puts "pass $name: PH still toggles after 1 us, $detail"
-    } elseif {$growth >= $growth_least && $period <= $period_most} {
+    } elseif {[loop::keeps_margins $figures]} {
         puts "pass $name: $detail"
     } else {
         puts "fail $name: $detail"

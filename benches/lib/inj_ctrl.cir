@@ -12,7 +12,7 @@
 * default. The defaults are the 50 MHz codes, counts and blanking that the
 * behavioural loop confirmed.
 .subckt inj_ctrl cmp en ph ofs swap sel0 sel1 sel2 sel3 sel4 qen vdd vss
-+ start_code=17 run_code=31 mid_code={run_code} count=68 run_count={count} blank=2.5n
++ start_code=12 run_code=31 mid_code={run_code} count=40 run_count={count} blank=2.5n
 + offset_time=80n inject_time=3.4u settle=2n last_ph=0
 
 * delay budget, CMP edge to PH edge
@@ -73,6 +73,12 @@
 + rise_delay={t_ff} fall_delay={t_ff} freq_in_load={c_in})
 .model ctrl_run_count d_fdiv(div_factor=1000000 high_cycles={max(run_count, count)} i_count=1
 + rise_delay={t_ff} fall_delay={t_ff} freq_in_load={c_in})
+.model ctrl_high d_pullup(load={c_in})
+.model ctrl_edge d_buffer(rise_delay=100p fall_delay=100p input_load={c_in})
+.model ctrl_seen d_srlatch(sr_delay={t_ff - t_ff_edge} enable_delay={t_ff - t_ff_edge}
++ set_delay={t_ff - t_ff_edge} reset_delay={t_ff - t_ff_edge} ic=0
++ rise_delay={t_ff_edge} fall_delay={t_ff_edge} sr_load={c_in} enable_load={c_in}
++ set_load={c_in} reset_load={c_in})
 
 * Time OFS and EN from sources, because there is no on-chip timer yet
 Vofs_timer ofs_timer 0 pwl(0 1 {offset_time} 1 {offset_time + 10p} 0)
@@ -114,12 +120,19 @@ Aswap cmp_n ofs_n NULL NULL swap_d NULL ctrl_latch
 * detect
 Adetect [cmp_d swap_d] detect_d ctrl_xor
 
-* blank after each PH edge and after EN rises
+* Arm after the blanking that follows each PH edge and the rise of EN, and
+* only once the detection has been seen low after the edge, so that a
+* comparator still recovering from the flip cannot toggle PH a second time
 Aph_late ph_d ph_late ctrl_blank
 Aen_late en_d en_late ctrl_blank
 Ablanking [ph_d ph_late] blanking ctrl_xor
 Asteady blanking steady ctrl_inv
-Aarm [steady en_d en_late] armed ctrl_and
+Aph_edge_late ph_d ph_edge_late ctrl_edge
+Aph_edge [ph_d ph_edge_late] ph_edge ctrl_xor
+Adetect_low detect_d detect_low ctrl_inv
+Aseen_reset [ph_edge detect_d] seen_reset ctrl_and
+Aseen detect_low seen_reset high NULL NULL seen_low NULL ctrl_seen
+Aarm [steady en_d en_late seen_low] armed ctrl_and
 
 * Toggle PH when EN falls, so that the next start drives the crystal opposite
 * to where this one left it and any charge left on Cp adds to the kick. PH is
@@ -132,10 +145,14 @@ Aph_capture ph_d en_n NULL NULL ph_at_fall ph_at_fall_n ctrl_latch
 Aph_set [en_fall_pulse ph_at_fall_n] ph_set ctrl_and
 Aph_reset [en_fall_pulse ph_at_fall] ph_reset ctrl_and
 
-* Toggle PH on a detection edge only while armed. An edge inside the blanking
-* time is dropped, so a detection that stays high past the blanking holds PH
-* until it falls and rises again, and the loop stalls if it never falls.
-Aphase armed detect_d ph_set ph_reset ph_d NULL ctrl_toggle
+* Clock PH on the detection gated by the arming, so that a detection that
+* rises inside the blanking time and is still asserted when it ends toggles
+* PH then. A detection edge dropped by the blanking would otherwise hold PH
+* until the detection fell and rose again, and the loop stalls if it never
+* falls.
+Ahigh high ctrl_high
+Adecide [detect_d armed] decide ctrl_and
+Aphase high decide ph_set ph_reset ph_d NULL ctrl_toggle
 
 * count PH edges, then step to the middle code and to the run code
 Acount blanking start_phase ctrl_count

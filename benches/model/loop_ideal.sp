@@ -9,22 +9,27 @@
 .param rm=125
 
 * control, with the codes, counts and blanking of each crystal
-.param start_code={crystal == 14 ? 4 : 17}
+.param start_code={crystal == 14 ? 3 : 12}
 .param mid_code={crystal == 14 ? 22 : 31}
 .param run_code={crystal == 14 ? 22 : 31}
-.param count={crystal == 14 ? 27 : 68}
-.param run_count={crystal == 14 ? 27 : 68}
+.param count={crystal == 14 ? 24 : 40}
+.param run_count={crystal == 14 ? 24 : 40}
 .param blank={crystal == 14 ? 12.5n : 2.5n}
 .param offset_time=80n inject_time=3.4u settle=2n last_ph=0
 
 * bridge
 .param unit_r=2500 spread=1 rground=10 gleak=1n
-.param tnonoverlap=0.1n tdrv=0.2n trecycle=0 rrecycle=10
+.param tnonoverlap=0.1n tdrv=0.2n trecycle=0.4n rrecycle=10
 .param cdecouple=100p cpin=0.5p csubstrate=10p tedge=20p
 
-* Quench at the rise of EN, an ideal pull-up that stops below VDD. It is off
-* while tquench is 0.
-.param quench_residual=0.6 rquench=50 tquench=0
+* Device-like switches and supply ripple. With switch_vsat above 0 the sense
+* switch follows a square law that saturates at that drop. With recycle_vt
+* above 0 the recycling switch is an n-channel device with its gate at VDD,
+* rrecycle at full drive. ripple is the amplitude of a sine on the supply.
+.param switch_vsat=0 recycle_vt=0 ripple=0 ripple_f=30meg
+
+* quench at the rise of EN, an ideal pull-up that stops below VDD
+.param quench_residual=0.6 rquench=50 tquench=1n
 
 * Comparator 1 has a fixed delay. Comparator 2 is two limiting stages with
 * single poles and an inverter chain, with its bandwidth scaled by bandwidth.
@@ -41,7 +46,7 @@
 .param tmax={0.001/series_f}
 
 * supply
-Vsupply vdd_source 0 {vdd}
+Vsupply vdd_source 0 dc {vdd} sin({vdd} {ripple} {ripple_f})
 Xsupply vdd_source 0 vdd vss supply
 
 * Damp the decoupling with a series resistance of sqrt(L/C) of the supply
@@ -111,15 +116,18 @@ Cpin_a xa vss {cpin}
 Cpin_b xb vss {cpin}
 
 * sense switches
-Bhigh_a vdd xa I = v(vdd, xa)*(v(en_drv)*v(ph_early)*v(ph_late)*v(code)/(unit_r*spread) + gleak)
-Bhigh_b vdd xb I = v(vdd, xb)*(v(en_drv)*(1 - v(ph_early))*(1 - v(ph_late))*v(code)/(unit_r*spread) + gleak)
+.func drop(x) {switch_vsat > 0 ? (abs(x) < switch_vsat ? x*(1 - abs(x)/(2*switch_vsat)) : sgn(x)*switch_vsat/2) : x}
+Bhigh_a vdd xa I = drop(v(vdd, xa))*v(en_drv)*v(ph_early)*v(ph_late)*v(code)/(unit_r*spread) + v(vdd, xa)*gleak
+Bhigh_b vdd xb I = drop(v(vdd, xb))*v(en_drv)*(1 - v(ph_early))*(1 - v(ph_late))*v(code)/(unit_r*spread)
++ + v(vdd, xb)*gleak
 
 * ground switches
 Blow_a xa vss I = v(xa, vss)*(v(en_drv)*(1 - v(ph_early))*(1 - v(ph_late))/rground + gleak)
 Blow_b xb vss I = v(xb, vss)*(v(en_drv)*v(ph_early)*v(ph_late)/rground + gleak)
 
 * recycling switch
-Brecycle xa xb I = v(xa, xb)*v(en_drv)*abs(v(ph_short_on) - v(ph_short_off))/rrecycle
+Brecycle xa xb I = v(xa, xb)*v(en_drv)*abs(v(ph_short_on) - v(ph_short_off))
++ *(recycle_vt > 0 ? max(v(vdd) - min(v(xa), v(xb)) - recycle_vt, 0)/((v(vdd) - recycle_vt)*rrecycle) : 1/rrecycle)
 
 * Quench the on-side node at the rise of EN. It only pulls up, and stops at
 * quench_residual below VDD.
@@ -281,7 +289,7 @@ foreach edge rise fall
   end
 end
 if periods lt 4
-  echo "error: fewer than two PH periods after the first microsecond"
+  echo "error: fewer than four PH periods after the first microsecond"
   let valid = 0
 end
 

@@ -4,7 +4,7 @@
 
 .param vdd=1.1
 .param cmp_at_ofs=1 last_ph=0
-.param start_code=5 run_code=26 count=3
+.param start_code=5 mid_code=12 run_code=26 count=4 run_count=5
 .param high={vdd*cmp_at_ofs}
 .param low={vdd*(1 - cmp_at_ofs)}
 
@@ -13,17 +13,20 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * Drive CMP to the value under test at the end of OFS, then with decisions.
-* The pulse at 101.5 ns ends inside the blanking time, and the one at 111.5 ns
-* rises inside it and outlasts it. PH must ignore both.
+* The pulse at 101.5 ns ends inside the blanking time, so PH must ignore it.
+* The one at 111.5 ns rises inside the blanking time and outlasts it, so PH
+* must toggle when the blanking ends. The one at 150 ns outlasts the blanking
+* that its own toggle starts without falling, so PH must toggle only once.
 Vcmp cmp 0 pwl(0 {low} 40n {low} 40.02n {high} 81n {high} 81.02n {low}
 + 100n {low} 100.02n {high} 101n {high} 101.02n {low} 101.5n {low} 101.52n {high}
 + 101.8n {high} 101.82n {low} 110n {low} 110.02n {high} 111n {high} 111.02n {low}
 + 111.5n {low} 111.52n {high} 113n {high} 113.02n {low} 130n {low} 130.02n {high}
-+ 131n {high} 131.02n {low} 150n {low} 150.02n {high} 151n {high} 151.02n {low}
++ 131n {high} 131.02n {low} 150n {low} 150.02n {high} 155n {high} 155.02n {low}
 + 195n {low} 195.02n {high})
 
 Xcontrol cmp en ph ofs swap sel0 sel1 sel2 sel3 sel4 qen vdd vss inj_ctrl
-+ start_code={start_code} run_code={run_code} count={count} blank=2n
++ start_code={start_code} mid_code={mid_code} run_code={run_code} count={count}
++ run_count={run_count} blank=2n
 + offset_time=80n inject_time=100n last_ph={last_ph}
 
 .csparam supply_volts={vdd}
@@ -56,9 +59,16 @@ meas tran cmp_edge when v(cmp)=middle cross=3
 meas tran ph_edge when v(ph)=middle cross=1 td=99n
 let delay_ps = (ph_edge - cmp_edge)*1e12
 
+* delay from the PH edge at 110 ns to the one at the end of its blanking
+let held_first = -1
+let held_second = -1
+meas tran held_first when v(ph)=middle cross=1 td=109n
+meas tran held_second when v(ph)=middle cross=1 td=111n
+let held_ns = (held_second - held_first)*1e9
+
 * Sample each logic level as a bit, or -1 when the sample fails
 foreach signal ofs en qen swap ph
-  foreach sample 60 85 105 111 115 135 160 185 199
+  foreach sample 60 85 105 111 113 115 135 153 160 185 199
     let at_time = $sample*1e-9
     let level = -1
     meas tran level find v($signal) at=$&at_time
@@ -70,8 +80,8 @@ foreach signal ofs en qen swap ph
   end
 end
 
-* read the code before and after the step
-foreach sample 115 135
+* read the code before and after each step
+foreach sample 125 140 160
   let at_time = $sample*1e-9
   let code = 0
   let weight = 1
@@ -92,6 +102,7 @@ print en_rise_ns
 print en_fall_ns
 print qen_fall_ns
 print delay_ps
+print held_ns
 .endc
 
 .end

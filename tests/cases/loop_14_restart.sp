@@ -7,8 +7,7 @@
 .include ../../benches/model/loop_ideal.sp
 
 .param crystal=14 vdd=1.1 rm=125
-.param start_code=4 run_code=22 count=27 blank=12.5n
-.param spread=1.545 offset=3m last_ph=1
+.param spread=1.175 offset=3m last_ph=1
 .ic v(xa)=1.1 v(xb)=0 v(xcrystal.pada)=1.1 v(xcrystal.padb)=0
 
 .end

@@ -1,0 +1,59 @@
+# Loop case library tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root analysis loop.tcl]
+source [file join $root tests lib expect.tcl]
+
+puts "  margins on each side of their limits"
+check margins_met [loop::keeps_margins {growth_pct 45 period_err_pct 0.4}] "45 % and 0.4 % keep the margins"
+check growth_short [expr {![loop::keeps_margins {growth_pct 44.99 period_err_pct 0.2}]}] "44.99 % misses"
+check period_long [expr {![loop::keeps_margins {growth_pct 70 period_err_pct 0.401}]}] "0.401 % misses"
+refuses margins_missing {no period_err_pct} {loop::keeps_margins {growth_pct 70}}
+refuses margins_garbled {no growth_pct} {loop::keeps_margins {growth_pct fast period_err_pct 0.2}}
+
+puts "  summary of a set of cases"
+set low_first {a {growth_pct 50 period_err_pct 0.3} b {growth_pct 60 period_err_pct 0.1}}
+set low_last {b {growth_pct 60 period_err_pct 0.1} a {growth_pct 50 period_err_pct 0.3}}
+foreach {name results} [list summary_least_first $low_first summary_least_last $low_last] {
+    lassign [loop::summary $results] kept least largest
+    check $name [expr {$kept == 2 && $least eq {50 a} && $largest eq {0.3 a}}] "kept $kept, least $least, largest $largest"
+}
+set crossed {a {growth_pct 50 period_err_pct 0.1} b {growth_pct 60 period_err_pct 0.45}}
+lassign [loop::summary $crossed] kept least largest
+check summary_crossed [expr {$kept == 1 && $least eq {50 a} && $largest eq {0.45 b}}] "kept $kept, least $least, largest $largest"
+lassign [loop::summary {a {growth_pct 70 period_err_pct 0.1} b {}}] kept least largest
+check summary_failed_run [expr {$kept == 1 && $least eq {0.0 b} && [lindex $largest 1] eq "b"}] "a run without figures counts as missing both"
+refuses summary_empty {no cases} {loop::summary {}}
+
+puts "  case matrix"
+set matrix [loop::matrix 0.829 1.175]
+set names [dict keys $matrix]
+check matrix_size [expr {[llength $names] == 48 && [llength [lsort -unique $names]] == 48}] "[llength $names] cases, [llength [lsort -unique $names]] names"
+check matrix_case [expr {[dict get $matrix loop_14_rm25_slow_minus0p1] eq {crystal 14 vdd 1.1 rm 25 spread 1.175 offset -0.1m}}] \
+    "loop_14_rm25_slow_minus0p1 is [dict get $matrix loop_14_rm25_slow_minus0p1]"
+check matrix_extra [expr {[dict get [dict get [loop::matrix 0.83 1.17 {vdd 1.3}] loop_50_rm125_fast_plus3] vdd] == 1.3}] "extra parameters override the matrix's own"
+refuses matrix_reversed {not two positive numbers in order} {loop::matrix 1.17 0.83}
+refuses matrix_garbled {not two positive numbers in order} {loop::matrix fast 1.17}
+refuses matrix_zero {not two positive numbers in order} {loop::matrix 0 1.17}
+
+puts "  figures of a run"
+set output "growth_pct = 70\nperiod_err_pct = 0.2\nenergy_nj = 2.5\nramp_kick_mv_ns = 0.17\nramp_1us_mv_ns = 9.1\nkick_crossing_ns = 10.9"
+check figures_read [expr {[dict get [loop::figures $output 0] period_err_pct] == 0.2}] "period_err_pct read as 0.2"
+refuses figures_missing {no figure growth_pct} [list loop::figures [string map {growth_pct growth} $output] 0]
+refuses figures_withheld {figures withheld} [list loop::figures "error: fewer than four PH periods after the first microsecond\nerror: figures withheld" 0]
+refuses figures_garbled {not a number} [list loop::figures [string map {"= 0.2" "= 0.2.1"} $output] 0]
+refuses figures_status {ended with an error} [list loop::figures $output 1]
+
+puts "  core count"
+set saved [expr {[info exists env(LOOP_CORES)] ? $env(LOOP_CORES) : ""}]
+set env(LOOP_CORES) 3
+check cores_set [expr {[loop::cores] == 3}] "LOOP_CORES=3 gives 3"
+set env(LOOP_CORES) two
+refuses cores_garbled {not a positive integer} {loop::cores}
+set env(LOOP_CORES) 0
+refuses cores_zero {not a positive integer} {loop::cores}
+if {$saved eq ""} {
+    unset env(LOOP_CORES)
+} else {
+    set env(LOOP_CORES) $saved
+}

@@ -36,7 +36,9 @@ On a fresh machine two commands are needed:
 `signoff/injector.toml`. `make release` runs `signoff/injector_full.toml` with
 `--release`. `make check-layout` runs the guard-ring and centroid checks of
 `kusel/check.tcl` on the test cells, and `make analysis` prints the injector's
-hand analysis (`doc/analysis.rst` explains it). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+hand analysis (`doc/analysis.rst` explains it). `make loop-study` runs the
+behavioural loop over the candidates of the loop architecture, about 20 CPU
+minutes for each candidate's 48 cases. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure is on the pending list, which is what CI accepts
 while the design is being built. `.ci/run` installs what is missing and runs
 both commands.
