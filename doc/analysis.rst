@@ -129,8 +129,10 @@ resistance by under 1 %.
      - 10801 ohm, x1.138
      - 11155 ohm, x1.175
 
-Over this grid the reference spreads x0.829 to x1.175 of tt at 27 C, which
-agrees with the x0.83 to x1.17 that the loop study takes. At the CI corners
+Over this grid the reference spreads x0.829 to x1.175 of tt at 27 C. The
+loop's test cases run at these two ends, and the candidates of the loop
+study ran at x0.83 and x1.17, rounded from a first measurement. At the CI
+corners
 the script loads the models as signoff composes them, with the process
 section's res and cap files swapped for the corner's own. The ss and ff
 sections carry a poly bias that the ll and hh sections do not, so the
@@ -669,7 +671,7 @@ the fast end's decisions come before T/4 and the loop relaxes, with the
 tracked spread as with the raw one. The
 staircase cannot widen the window at the kick, which is set by the kick's
 own tail and offset. The tracking array narrows the spread from x1.81 to
-x1.41 end to end, which is what the 50 MHz slow end needs. Recycling
+x1.42 end to end, which is what the 50 MHz slow end needs. Recycling
 precharges the node that goes high, so it acts as a quench of every flip: it
 shortens the RC tail, so a higher start code (more offset tolerance at the
 fast end) still charges in time at the slow end. With both, new codes hold
@@ -845,8 +847,8 @@ Near a decision the voltage across the sense switch moves slowly, so the
 comparator sees a ramp rather than a step. The loop gives the slope where that
 voltage crosses the threshold, at the fast end (x0.83) with 0.1 mV of offset,
 in the chosen architecture (``make loop-study``, 2026-12-20). The kick's slope
-agrees with the one-switch model of equation (4) within 6 % at 50 MHz
-(``tests/loop_model.tcl``).
+agrees with the one-switch model of equation (4) within 2 % at 50 MHz and
+x0.83 (0.1738 mV/ns against 0.1772 mV/ns, ``tests/loop_model.tcl``).
 
 .. list-table::
    :header-rows: 1

@@ -12,8 +12,9 @@ covers the case in this repository. You should read the last column as the
 state of the repository today. It contains the primitive set, the hand
 analysis, the XSPICE control and a behavioural loop, but none of the
 injector's circuits, so the rows name what covers each case now and what will
-cover it once the part exists. A third table holds the review of the loop
-architecture that the behavioural loop chose.
+cover it once the part exists. The later sections hold the review of the
+loop tolerance, which changed the plan, and the review of the loop
+architecture that the behavioural loop then chose.
 
 Findings
 --------
