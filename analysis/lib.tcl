@@ -83,15 +83,25 @@ proc injection::equation5 {crystal form im step delay r} {
     return [expr {$gain * $im * sin($angle - $phi) + $step / $r * exp(-$late / ($r * $c))}]
 }
 
-# Find where a function of R changes sign, by bisection on a log scale
-proc injection::bisect {function low high} {
+# Find where a function changes sign between two ends, by bisection on a log
+# scale for a resistance or on a linear one for a voltage
+proc injection::bisect {function low high {scale log}} {
+    if {$scale ni {log linear}} {
+        error "bisection scale \"$scale\" is neither log nor linear"
+    }
     set f_low [{*}$function $low]
     set f_high [{*}$function $high]
+    if {$f_low == 0} {
+        return $low
+    }
+    if {$f_high == 0} {
+        return $high
+    }
     if {$f_low * $f_high > 0} {
-        error "no sign change between $low and $high ohm"
+        error "no sign change between $low and $high"
     }
     for {set i 0} {$i < 200} {incr i} {
-        set middle [expr {sqrt($low * $high)}]
+        set middle [expr {$scale eq "log" ? sqrt($low * $high) : 0.5 * ($low + $high)}]
         set f_middle [{*}$function $middle]
         if {$f_middle == 0} {
             return $middle
@@ -102,11 +112,11 @@ proc injection::bisect {function low high} {
             set low $middle
             set f_low $f_middle
         }
-        if {$high / $low - 1 < 1e-9} {
+        if {$scale eq "log" ? $high / $low - 1 < 1e-9 : $high - $low < 1e-6} {
             break
         }
     }
-    return [expr {sqrt($low * $high)}]
+    return [expr {$scale eq "log" ? sqrt($low * $high) : 0.5 * ($low + $high)}]
 }
 
 # Largest switch resistance that equation (5) allows

@@ -1,6 +1,7 @@
 # Tracking array
 
 source [file join [file dirname [info script]] .. tests lib figures.tcl]
+source [file join [file dirname [info script]] lib.tcl]
 
 namespace eval tracking {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -268,35 +269,6 @@ proc tracking::interpolate {table x} {
     return $value
 }
 
-# Find where a function changes sign between two ends, by bisection
-proc tracking::bisect {function low high {tolerance 1e-6}} {
-    set f_low [{*}$function $low]
-    set f_high [{*}$function $high]
-    if {$f_low == 0} {
-        return $low
-    }
-    if {$f_high == 0} {
-        return $high
-    }
-    if {$f_low * $f_high > 0} {
-        error "no sign change between $low and $high"
-    }
-    while {$high - $low > $tolerance} {
-        set middle [expr {0.5 * ($low + $high)}]
-        set f_middle [{*}$function $middle]
-        if {$f_middle == 0} {
-            return $middle
-        }
-        if {$f_middle * $f_low < 0} {
-            set high $middle
-        } else {
-            set low $middle
-            set f_low $f_middle
-        }
-    }
-    return [expr {0.5 * ($low + $high)}]
-}
-
 # Find the gate level at which a swept unit equals its target. The bracket
 # is VSS to VDD, and below VSS only where the unit misses the target at VSS.
 proc tracking::gate_level {table target vdd} {
@@ -304,9 +276,9 @@ proc tracking::gate_level {table target vdd} {
         expr {[tracking::interpolate $table $level] - $target}
     }} $table $target]
     if {[{*}$function 0.0] > 0} {
-        return [bisect $function [lindex $table 0 0] 0.0]
+        return [injection::bisect $function [lindex $table 0 0] 0.0 linear]
     }
-    return [bisect $function 0.0 $vdd]
+    return [injection::bisect $function 0.0 $vdd linear]
 }
 
 # Return the gate overdrive left at a level

@@ -18,13 +18,13 @@ proc write_file {name text} {
 puts "  bisection bracket"
 set rising {apply {{root x} {expr {$x - $root}}}}
 set falling {apply {{root x} {expr {$root - $x}}}}
-set level [tracking::bisect [list {*}$rising 1.1999] 0.0 1.2]
+set level [injection::bisect [list {*}$rising 1.1999] 0.0 1.2 linear]
 check bisect_inside [expr {abs($level - 1.1999) < 1e-5}] [format "root 1.1999 V found at %.6f V" $level]
-refuses bisect_outside {no sign change} [list tracking::bisect [list {*}$rising 1.2001] 0.0 1.2]
-set level [tracking::bisect [list {*}$falling 0.0001] 0.0 1.2]
+refuses bisect_outside {no sign change} [list injection::bisect [list {*}$rising 1.2001] 0.0 1.2 linear]
+set level [injection::bisect [list {*}$falling 0.0001] 0.0 1.2 linear]
 check bisect_falling [expr {abs($level - 0.0001) < 1e-5}] [format "falling root 0.1 mV found at %.6f V" $level]
-refuses bisect_falling_outside {no sign change} [list tracking::bisect [list {*}$falling -0.0001] 0.0 1.2]
-check bisect_end [expr {[tracking::bisect [list {*}$rising 1.2] 0.0 1.2] == 1.2}] "root on the upper end"
+refuses bisect_falling_outside {no sign change} [list injection::bisect [list {*}$falling -0.0001] 0.0 1.2 linear]
+check bisect_end [expr {[injection::bisect [list {*}$rising 1.2] 0.0 1.2 linear] == 1.2}] "root on the upper end"
 
 puts "  gate level"
 set table {{-0.3 1000.0} {0.0 1600.0} {0.6 2200.0} {1.2 8000.0}}
