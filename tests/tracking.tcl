@@ -25,6 +25,7 @@ set level [injection::bisect [list {*}$falling 0.0001] 0.0 1.2 linear]
 check bisect_falling [expr {abs($level - 0.0001) < 1e-5}] [format "falling root 0.1 mV found at %.6f V" $level]
 refuses bisect_falling_outside {no sign change} [list injection::bisect [list {*}$falling -0.0001] 0.0 1.2 linear]
 check bisect_end [expr {[injection::bisect [list {*}$rising 1.2] 0.0 1.2 linear] == 1.2}] "root on the upper end"
+refuses bisect_scale {neither log nor linear} [list injection::bisect [list {*}$rising 0.5] 0.0 1.2 square]
 
 puts "  gate level"
 set table {{-0.3 1000.0} {0.0 1600.0} {0.6 2200.0} {1.2 8000.0}}
