@@ -3,6 +3,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PRIMITIVE_CELLS = cc_pair_tc guard_ring_tc mirror_tc switch_array_tc
 CELLS = $(PRIMITIVE_CELLS)
+NETLIST_CELLS = $(PRIMITIVE_CELLS) comparator
 KUSEL = $(wildcard kusel/*.tcl)
 LAYOUT_CHECKS = cc_pair_tc:d1:d2 guard_ring_tc:d1:d2 mirror_tc:din:dout switch_array_tc
 
@@ -13,7 +14,7 @@ all: signoff
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(NETLIST_CELLS:%=build/netlist/%.spice)
 
 build/gds/%.gds: cells/%/layout.tcl cells/draw.tcl $(KUSEL)
 	CELL=$* $(MAGIC) cells/draw.tcl </dev/null

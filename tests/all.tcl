@@ -17,6 +17,7 @@ set scripts [list \
     [list tests/control.tcl tclsh] \
     [list tests/loop_lib.tcl tclsh] \
     [list tests/loop_model.tcl tclsh] \
+    [list tests/comparator.tcl tclsh] \
     [list tests/loop.tcl tclsh]]
 
 # Read the misses that the pending list keeps open

@@ -1,0 +1,110 @@
+* comparator delay on a step and on the loop's ramps
+
+* Ramps near a decision in the loop (mV/ns): the kick at 14.318 MHz, and the
+* first decision after 1 us at 14.318 MHz and at 50 MHz
+.param slope_kick=0.081 slope14=0.594 slope50=9.13
+.param span=10m hold=20n edge=10p
+.param trip=0
+
+* stimulus timing
+.param tk={5*hold}
+.param rk={2*span/(slope_kick*1e6)}
+.param t14={tk + 2*rk + 2*hold}
+.param r14={2*span/(slope14*1e6)}
+.param t50={t14 + 2*r14 + 2*hold}
+.param r50={2*span/(slope50*1e6)}
+.param tend={t50 + 2*r50 + 2*hold}
+
+* XA is the on-side node and KA its Kelvin VDD, with OFS and SWAP low
+Vsupply vdd 0 {vdd}
+Iibias vdd ibias 10u
+Vph ph 0 {vdd}
+Vofs ofs 0 0
+Vswap swap 0 0
+Vka ka 0 {vdd}
+Vkb kb 0 {vdd}
+Vxb xb 0 0
+
+* Input relative to the trip point: a step from 100 mV below to 10 mV above,
+* one from 100 mV above to 10 mV below, then each ramp up and down through
+* it between -span and +span
+Vstimulus stimulus 0 pwl(0 -100m {hold} -100m {hold + edge} 10m {2*hold} 10m
++ {2*hold + edge} 100m {3*hold} 100m {3*hold + edge} -10m {4*hold} -10m {4*hold + edge} {-span}
++ {tk} {-span} {tk + rk} {span} {tk + rk + hold} {span} {tk + 2*rk + hold} {-span}
++ {t14} {-span} {t14 + r14} {span} {t14 + r14 + hold} {span} {t14 + 2*r14 + hold} {-span}
++ {t50} {-span} {t50 + r50} {span} {t50 + r50 + hold} {span} {t50 + 2*r50 + hold} {-span}
++ {tend} {-span})
+Bxa xa 0 V = v(ka) + trip + v(stimulus)
+
+xdut xa xb ka kb ph ofs swap ibias cmp vdd 0 comparator
+
+* CMP drives the control's input, a logic gate of about 2 fF
+Ccmp cmp 0 2f
+
+.csparam supply={vdd}
+.csparam hold_time={hold}
+.csparam edge_time={edge}
+.csparam kick_start={tk}
+.csparam kick_ramp={rk}
+.csparam start14={t14}
+.csparam ramp14={r14}
+.csparam start50={t50}
+.csparam ramp50={r50}
+.csparam stop_time={tend}
+
+.control
+set num_threads=1
+let half = supply/2
+
+* find the trip point
+dc vstimulus -30m 30m 0.02m
+meas dc trip_found when v(cmp)=half cross=1
+alterparam trip = $&trip_found
+reset
+
+* steps and ramps
+tran 5p $&stop_time 0 10p
+
+* step delays from the input's 50 % to CMP 50 %, worst edge
+let rise_input = hold_time + edge_time/2
+let fall_input = 3*hold_time + edge_time/2
+meas tran step_rise when v(cmp)=half rise=1 td=$&hold_time
+meas tran step_fall when v(cmp)=half fall=1 td=$&fall_input
+let delay_ns = 1e9*(step_rise - rise_input)
+if step_fall - fall_input gt step_rise - rise_input
+  let delay_ns = 1e9*(step_fall - fall_input)
+end
+print delay_ns
+
+* ramp delays from the crossing of the trip point to CMP 50 %, worst of the
+* rising and the falling crossing
+let rise_cross = kick_start + kick_ramp/2
+let fall_cross = kick_start + 1.5*kick_ramp + hold_time
+meas tran kick_rise when v(cmp)=half rise=1 td=$&kick_start
+meas tran kick_fall when v(cmp)=half fall=1 td=$&rise_cross
+let delay_kick_ns = 1e9*(kick_rise - rise_cross)
+if kick_fall - fall_cross gt kick_rise - rise_cross
+  let delay_kick_ns = 1e9*(kick_fall - fall_cross)
+end
+print delay_kick_ns
+
+let rise_cross = start14 + ramp14/2
+let fall_cross = start14 + 1.5*ramp14 + hold_time
+meas tran rise14 when v(cmp)=half rise=1 td=$&start14
+meas tran fall14 when v(cmp)=half fall=1 td=$&rise_cross
+let delay_ramp14_ns = 1e9*(rise14 - rise_cross)
+if fall14 - fall_cross gt rise14 - rise_cross
+  let delay_ramp14_ns = 1e9*(fall14 - fall_cross)
+end
+print delay_ramp14_ns
+
+let rise_cross = start50 + ramp50/2
+let fall_cross = start50 + 1.5*ramp50 + hold_time
+meas tran rise50 when v(cmp)=half rise=1 td=$&start50
+meas tran fall50 when v(cmp)=half fall=1 td=$&rise_cross
+let delay_ramp50_ns = 1e9*(rise50 - rise_cross)
+if fall50 - fall_cross gt rise50 - rise_cross
+  let delay_ramp50_ns = 1e9*(fall50 - fall_cross)
+end
+print delay_ramp50_ns
+.endc

@@ -1,0 +1,52 @@
+* comparator offset and first-stage headroom
+
+* XA is the on-side node and KA its Kelvin VDD, with OFS and SWAP low
+Vsupply vdd 0 {vdd}
+Iibias vdd ibias 10u
+Vph ph 0 {vdd}
+Vofs ofs 0 0
+Vswap swap 0 0
+Vka ka 0 {vdd}
+Vkb kb 0 {vdd}
+Vxb xb 0 0
+Vinput input 0 0
+Bxa xa 0 V = v(ka) + v(input)
+
+xdut xa xb ka kb ph ofs swap ibias cmp vdd 0 comparator
+Ccmp cmp 0 2f
+
+.csparam supply={vdd}
+
+.control
+set num_threads=1
+let half = supply/2
+
+* Trip point of CMP relative to the Kelvin VDD: a coarse sweep, then a fine
+* one around the coarse crossing
+dc vinput -30m 30m 1m
+meas dc coarse when v(cmp)=half cross=1
+let low = coarse - 1.5m
+let high = coarse + 1.5m
+dc vinput $&low $&high 0.01m
+meas dc trip when v(cmp)=half cross=1
+let offset_mv = 1000*trip
+print offset_mv
+
+* Operating point at the trip point. The headroom is the least VDS minus
+* VDSAT over the input pair, its tail and its loads.
+alter vinput dc = $&trip
+op
+let margin_ina = abs(@m.xdut.xmina.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmina.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin_inb = abs(@m.xdut.xminb.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xminb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin_tail = abs(@m.xdut.xmtail1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmtail1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin_loada = abs(@m.xdut.xmloada.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmloada.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_loadb = abs(@m.xdut.xmloadb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmloadb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let headroom = margin_ina
+foreach margin margin_inb margin_tail margin_loada margin_loadb
+  if $margin lt headroom
+    let headroom = $margin
+  end
+end
+let headroom_mv = 1000*headroom
+print headroom_mv
+.endc

@@ -1,0 +1,218 @@
+# Comparator schematic writer
+#
+# Writes comparator.sch and comparator.sym from the device table below,
+# beside this script or into the folder given as the one argument. Every
+# device terminal gets a short wire and a net label, so the sheet reads as a
+# table of devices in columns. Run it with tclsh after a change to the table,
+# and commit both outputs with it.
+
+set here [file dirname [file normalize [info script]]]
+if {[llength $argv] > 1} {
+    puts stderr "usage: tclsh schematic.tcl ?FOLDER?"
+    exit 2
+}
+if {[llength $argv]} {
+    set here [lindex $argv 0]
+}
+
+# ports in netlist order
+set ports {
+    vdd inout vss inout xa in xb in ka in kb in ph in ofs in swap in ibias in cmp out
+}
+
+# Devices as name, type, W, L, fingers, drain, gate, source and bulk, in
+# columns of the sheet
+set columns {
+    {control inverters and input decoders} {
+        Mphn   n 1 0.35 1   phb ph vss vss
+        Mphp   p 2 0.35 1   phb ph vdd vdd
+        Mofsn  n 1 0.35 1   ofsb ofs vss vss
+        Mofsp  p 2 0.35 1   ofsb ofs vdd vdd
+        Mswn   n 1 0.35 1   swapb swap vss vss
+        Mswp   p 2 0.35 1   swapb swap vdd vdd
+        Msapa  p 2 0.35 1   sa ph vdd vdd
+        Msapb  p 2 0.35 1   sa ofsb vdd vdd
+        Msapc  p 2 0.35 1   sa swapb vdd vdd
+        Msana  n 3 0.35 1   sa ph sa1 vss
+        Msanb  n 3 0.35 1   sa1 ofsb sa2 vss
+        Msanc  n 3 0.35 1   sa2 swapb vss vss
+        Msbpa  p 2 0.35 1   sb phb vdd vdd
+        Msbpb  p 2 0.35 1   sb ofsb vdd vdd
+        Msbpc  p 2 0.35 1   sb swapb vdd vdd
+        Msbna  n 3 0.35 1   sb phb sb1 vss
+        Msbnb  n 3 0.35 1   sb1 ofsb sb2 vss
+        Msbnc  n 3 0.35 1   sb2 swapb vss vss
+    }
+    {swapped input decoders} {
+        Mtapa  p 2 0.35 1   ta ph vdd vdd
+        Mtapb  p 2 0.35 1   ta ofsb vdd vdd
+        Mtapc  p 2 0.35 1   ta swap vdd vdd
+        Mtana  n 3 0.35 1   ta ph ta1 vss
+        Mtanb  n 3 0.35 1   ta1 ofsb ta2 vss
+        Mtanc  n 3 0.35 1   ta2 swap vss vss
+        Mtbpa  p 2 0.35 1   tb phb vdd vdd
+        Mtbpb  p 2 0.35 1   tb ofsb vdd vdd
+        Mtbpc  p 2 0.35 1   tb swap vdd vdd
+        Mtbna  n 3 0.35 1   tb phb tb1 vss
+        Mtbnb  n 3 0.35 1   tb1 ofsb tb2 vss
+        Mtbnc  n 3 0.35 1   tb2 swap vss vss
+    }
+    {input matrix} {
+        Mpxa   p 40 0.35 4  plus sa xa vdd
+        Mpxb   p 40 0.35 4  plus sb xb vdd
+        Mpka   p 40 0.35 4  plus ta ka vdd
+        Mpkb   p 40 0.35 4  plus tb kb vdd
+        Mpofs  p 40 0.35 4  plus ofsb vdd vdd
+        Mmka   p 40 0.35 4  minus sa ka vdd
+        Mmkb   p 40 0.35 4  minus sb kb vdd
+        Mmxa   p 40 0.35 4  minus ta xa vdd
+        Mmxb   p 40 0.35 4  minus tb xb vdd
+        Mmofs  p 40 0.35 4  minus ofsb vdd vdd
+    }
+    {bias and common-mode reference} {
+        Mbias  n 2 1 1      ibias ibias vss vss
+        Mtail1 n 40 1 20    tail1 ibias vss vss
+        Mtail2 n 20 1 10    tail2 ibias vss vss
+        Mtail3 n 10 1 5     tail3 ibias vss vss
+        Mtailc1 n 10 1 1    tailc1 ibias vss vss
+        Mtailc2 n 10 1 1    tailc2 ibias vss vss
+        Mrtail n 1.25 1 1   replica ibias vss vss
+        Mrep   n 4 2 1      vdd vdd replica vss
+        Mref1  p 0.42 2 1   vref vref vdd vdd
+        Mref2  p 0.42 2 1   vmid vmid vref vref
+        Mref3  p 0.42 2 1   replica replica vmid vmid
+    }
+    {first stage} {
+        Mina   n 64 2 16    d1 plus tail1 vss
+        Minb   n 64 2 16    d2 minus tail1 vss
+        Mloada p 60 0.35 12 d1 cmfb1 vdd vdd
+        Mloadb p 60 0.35 12 d2 cmfb1 vdd vdd
+        Msensa p 12 0.5 1   d1 vss cm1 vdd
+        Msensb p 12 0.5 1   d2 vss cm1 vdd
+        Mcma   n 20 0.5 4   vdd cm1 tailc1 vss
+        Mcmb   n 20 0.5 4   cmfb1 vref tailc1 vss
+        Mcmd   p 15 0.35 3  cmfb1 cmfb1 vdd vdd
+    }
+    {second stage} {
+        M2a    n 16 0.35 4  e1 d2 tail2 vss
+        M2b    n 16 0.35 4  e2 d1 tail2 vss
+        M2loada p 20 0.35 4 e1 cmfb2 vdd vdd
+        M2loadb p 20 0.35 4 e2 cmfb2 vdd vdd
+        M2sensa p 6 0.5 1   e1 vss cm2 vdd
+        M2sensb p 6 0.5 1   e2 vss cm2 vdd
+        M2cma  n 20 0.5 4   vdd cm2 tailc2 vss
+        M2cmb  n 20 0.5 4   cmfb2 vref tailc2 vss
+        M2cmd  p 10 0.35 1  cmfb2 cmfb2 vdd vdd
+    }
+    {third stage and gain chain} {
+        M3a    n 8 0.35 2   o1 e1 tail3 vss
+        M3b    n 8 0.35 2   o2 e2 tail3 vss
+        M3mira p 4 0.35 1   o1 o1 vdd vdd
+        M3mirb p 4 0.35 1   o2 o1 vdd vdd
+        M3shp  p 0.84 0.35 1 o2 o2 vdd vdd
+        M3shn  n 0.42 0.35 1 o2 o2 vss vss
+        Mg1p   p 2 0.35 1   g1 o2 vdd vdd
+        Mg1n   n 1 0.35 1   g1 o2 vss vss
+        Mg1shp p 0.84 0.35 1 g1 g1 vdd vdd
+        Mg1shn n 0.42 0.35 1 g1 g1 vss vss
+        Mg2p   p 2 0.35 1   g2 g1 vdd vdd
+        Mg2n   n 1 0.35 1   g2 g1 vss vss
+        Mg2shp p 0.84 0.35 1 g2 g2 vdd vdd
+        Mg2shn n 0.42 0.35 1 g2 g2 vss vss
+        Mg3p   p 2 0.35 1   g3 g2 vdd vdd
+        Mg3n   n 1 0.35 1   g3 g2 vss vss
+        Mg3shp p 0.84 0.35 1 g3 g3 vdd vdd
+        Mg3shn n 0.42 0.35 1 g3 g3 vss vss
+        Mg4p   p 2 0.35 1   g4 g3 vdd vdd
+        Mg4n   n 1 0.35 1   g4 g3 vss vss
+        Mg4shp p 0.84 0.35 1 g4 g4 vdd vdd
+        Mg4shn n 0.42 0.35 1 g4 g4 vss vss
+        Moutp  p 4 0.35 1   cmp g4 vdd vdd
+        Moutn  n 2 0.35 1   cmp g4 vss vss
+    }
+}
+
+# Return the xschem attribute block of one device
+proc device_attributes {name type w l fingers} {
+    set model [expr {$type eq "n" ? "nfet_01v8_lvt" : "pfet_01v8_lvt"}]
+    set lines [list "name=$name" "L=$l" "W=$w" "nf=$fingers"]
+    lappend lines {ad="'int((nf+1)/2) * W/nf * 0.29'"}
+    lappend lines {pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"}
+    lappend lines {as="'int((nf+2)/2) * W/nf * 0.29'"}
+    lappend lines {ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+    lappend lines {nrd="'0.29 / W'" nrs="'0.29 / W'"}
+    lappend lines "sa=0 sb=0 sd=0" "mult=1" "model=$model" "spiceprefix=X"
+    return "\{[join $lines \n]\n\}"
+}
+
+# Return the wires and labels of one terminal: the pin at x y, the label a
+# stub away in direction dx dy
+proc terminal {x y dx dy net} {
+    set x2 [expr {$x + $dx}]
+    set y2 [expr {$y + $dy}]
+    set rotation [expr {$dx < 0 ? 0 : ($dx > 0 ? 2 : ($dy < 0 ? 1 : 3))}]
+    set flip [expr {$dx < 0 ? 0 : 0}]
+    set text "N $x $y $x2 $y2 \{lab=$net\}\n"
+    append text "C \{devices/lab_pin.sym\} $x2 $y2 $rotation $flip \{name=l[incr ::label] sig_type=std_logic lab=$net\}\n"
+    return $text
+}
+
+# sheet
+set label 0
+set sheet "v \{xschem version=3.4.7 file_version=1.2\n\}\nG \{\}\nK \{\}\nV \{\}\nS \{\}\nE \{\}\n"
+append sheet "T \{Comparator: input matrix, three differential stages and a gain chain. Written by schematic.tcl.\} 0 -200 0 0 0.5 0.5 \{\}\n"
+
+# ports
+set y 0
+set index 0
+foreach {port direction} $ports {
+    set symbol [dict get {in devices/ipin.sym out devices/opin.sym inout devices/iopin.sym} $direction]
+    append sheet "C \{$symbol\} -400 $y 0 0 \{name=p[incr index] lab=$port\}\n"
+    incr y 60
+}
+
+# devices
+set x 0
+foreach {title devices} $columns {
+    append sheet "T \{$title\} $x -120 0 0 0.4 0.4 \{\}\n"
+    set y 0
+    foreach {name type w l fingers drain gate source bulk} $devices {
+        set symbol "sky130_fd_pr/[expr {$type eq "n" ? "nfet_01v8_lvt" : "pfet_01v8_lvt"}].sym"
+        append sheet "C \{$symbol\} $x $y 0 0 [device_attributes $name $type $w $l $fingers]\n"
+        set top [expr {$type eq "n" ? $drain : $source}]
+        set bottom [expr {$type eq "n" ? $source : $drain}]
+        append sheet [terminal [expr {$x + 20}] [expr {$y - 30}] 0 -20 $top]
+        append sheet [terminal [expr {$x + 20}] [expr {$y + 30}] 0 20 $bottom]
+        append sheet [terminal [expr {$x - 20}] $y -20 0 $gate]
+        append sheet [terminal [expr {$x + 20}] $y 40 0 $bulk]
+        incr y 160
+    }
+    incr x 400
+}
+
+set channel [open [file join $here comparator.sch] w]
+puts -nonewline $channel $sheet
+close $channel
+
+# symbol: inputs on the left, CMP on the right, supplies at top and bottom
+set inputs {xa xb ka kb ph ofs swap ibias}
+set height [expr {20 * [llength $inputs] + 20}]
+set symbol "v \{xschem version=3.4.7 file_version=1.2\n\}\nG \{\}\n"
+append symbol "K \{type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n\}\nV \{\}\nS \{\}\nE \{\}\n"
+append symbol "L 4 -80 -$height 80 -$height \{\}\nL 4 80 -$height 80 $height \{\}\n"
+append symbol "L 4 80 $height -80 $height \{\}\nL 4 -80 $height -80 -$height \{\}\n"
+set y [expr {20 - $height + 20}]
+foreach pin $inputs {
+    append symbol "L 4 -100 $y -80 $y \{\}\n"
+    append symbol "B 5 -102.5 [expr {$y - 2.5}] -97.5 [expr {$y + 2.5}] \{name=$pin dir=in\}\n"
+    append symbol "T \{$pin\} -75 [expr {$y - 6}] 0 0 0.2 0.2 \{\}\n"
+    incr y 20
+}
+append symbol "L 4 80 0 100 0 \{\}\nB 5 97.5 -2.5 102.5 2.5 \{name=cmp dir=out\}\nT \{cmp\} 75 -6 0 1 0.2 0.2 \{\}\n"
+append symbol "L 4 0 -$height 0 -[expr {$height + 20}] \{\}\nB 5 -2.5 -[expr {$height + 22.5}] 2.5 -[expr {$height + 17.5}] \{name=vdd dir=inout\}\n"
+append symbol "L 4 0 $height 0 [expr {$height + 20}] \{\}\nB 5 -2.5 [expr {$height + 17.5}] 2.5 [expr {$height + 22.5}] \{name=vss dir=inout\}\n"
+append symbol "T \{@symname\} -75 -[expr {$height + 25}] 0 0 0.3 0.3 \{\}\nT \{@name\} 20 -[expr {$height + 25}] 0 0 0.2 0.2 \{\}\n"
+set channel [open [file join $here comparator.sym] w]
+puts -nonewline $channel $symbol
+close $channel
+puts "wrote comparator.sch and comparator.sym"

@@ -8,8 +8,10 @@ diffusion and dummies stay under the generator's control. The first block is a
 self-timed energy-injection start-up circuit for crystal oscillators, which
 runs from 1.2 V (1.1 V to 1.3 V, -40 C to 85 C).
 
-The cells built so far are listed in `signoff/primitives.toml`, and everything
-that is not built or not met yet is listed in `signoff/pending`.
+The cells built so far are listed in `signoff/primitives.toml` and
+`signoff/injector.toml`, and everything that is not built or not met yet is
+listed in `signoff/pending`. The comparator's schematic is held on its own
+rows until it is drawn (`doc/comparator.rst`).
 
 ## Required tools
 
