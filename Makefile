@@ -7,7 +7,7 @@ NETLIST_CELLS = $(PRIMITIVE_CELLS) comparator
 KUSEL = $(wildcard kusel/*.tcl)
 LAYOUT_CHECKS = cc_pair_tc:d1:d2 guard_ring_tc:d1:d2 mirror_tc:din:dout switch_array_tc
 
-.PHONY: all layouts netlists signoff release test check-layout analysis loop-study clean
+.PHONY: all layouts netlists signoff release test check-layout analysis loop-study loop-comparator clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -40,6 +40,9 @@ analysis:
 
 loop-study:
 	tclsh analysis/loop_study.tcl
+
+loop-comparator: netlists
+	tclsh analysis/loop_comparator.tcl
 
 check-layout: layouts
 	CHECKS="$(LAYOUT_CHECKS)" $(MAGIC) cells/check.tcl </dev/null

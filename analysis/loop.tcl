@@ -5,6 +5,10 @@ source [file join [file dirname [info script]] .. tests lib figures.tcl]
 namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable model [file join $root benches model loop_ideal.sp]
+    variable comparator_model [file join $root benches model loop_comparator.sp]
+
+    # device corners of the transistor comparator: kit section and temperature
+    variable device_corners {tt {tt 27} ss_cold_low {ss -40} ff_hot_high {ff 85}}
 
     # Ends of the sense array's spread. The raw array spreads as its unit does
     # over the CI corners, and the tracked array as the reference resistor
@@ -70,6 +74,39 @@ proc loop::write_deck {folder name parameters {lines {}}} {
     }
     foreach line $lines {
         puts $channel $line
+    }
+    puts $channel ".end"
+    close $channel
+    return $path
+}
+
+# Write a deck of the loop around the transistor comparator at a device
+# corner, and return its path. The deck loads the kit's models after the
+# loop, which must come first.
+proc loop::write_comparator_deck {folder name corner parameters} {
+    variable comparator_model
+    variable device_corners
+    if {![dict exists $device_corners $corner]} {
+        error "unknown device corner \"$corner\""
+    }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file exists $library]} {
+        error "no kit models at $library"
+    }
+    lassign [dict get $device_corners $corner] section temperature
+    file mkdir $folder
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel "* $name at $corner"
+    puts $channel ".include $comparator_model"
+    puts $channel ".lib $library $section"
+    puts $channel ".temp $temperature"
+    puts $channel ".param comparator_type=3"
+    dict for {key value} $parameters {
+        puts $channel ".param $key=$value"
     }
     puts $channel ".end"
     close $channel
@@ -155,10 +192,15 @@ proc loop::figures {output status} {
     return $found
 }
 
-# Judge a case's figures against the loop's margins
-proc loop::keeps_margins {figures} {
-    variable growth_least
-    variable period_most
+# Judge a case's figures against the loop's margins, or against the given
+# least growth and largest period error
+proc loop::keeps_margins {figures {growth_least {}} {period_most {}}} {
+    if {$growth_least eq ""} {
+        set growth_least $loop::growth_least
+    }
+    if {$period_most eq ""} {
+        set period_most $loop::period_most
+    }
     foreach name {growth_pct period_err_pct} {
         if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
             error "no $name to judge"

@@ -33,9 +33,9 @@ set candidates [dict create \
     tracking_lead [list {*}$tracked [dict merge $old_codes {trecycle 0 lead 3.5m}]] \
     recycling [list {*}$raw $new_codes] \
     tracking_recycling [list {*}$tracked $new_codes] \
-    two_stage [list {*}$tracked [dict merge $new_codes {comparator 2}]] \
-    two_stage_2x [list {*}$tracked [dict merge $new_codes {comparator 2 bandwidth 2}]] \
-    two_stage_4x [list {*}$tracked [dict merge $new_codes {comparator 2 bandwidth 4}]]]
+    two_stage [list {*}$tracked [dict merge $new_codes {comparator_type 2}]] \
+    two_stage_2x [list {*}$tracked [dict merge $new_codes {comparator_type 2 bandwidth 2}]] \
+    two_stage_4x [list {*}$tracked [dict merge $new_codes {comparator_type 2 bandwidth 4}]]]
 
 # Comparator delays: on every decision, and on the kick alone
 foreach delay {0.75 1 1.25 1.5 2} {

@@ -23,7 +23,7 @@ let half = supply/2
 
 * Trip point of CMP relative to the Kelvin VDD: a coarse sweep, then a fine
 * one around the coarse crossing
-dc vinput -30m 30m 1m
+dc vinput -100m 100m 1m
 meas dc coarse when v(cmp)=half cross=1
 let low = coarse - 1.5m
 let high = coarse + 1.5m

@@ -4,9 +4,10 @@ Comparator
 The comparator decides when the current in the sense switch that is on
 reverses. It compares the on-side crystal node with the Kelvin VDD of that
 side's sense switch, and drives ``CMP`` high when its ``+`` input is above its
-``-`` input. This first schematic does not meet its rows yet. The figures
-below say where it stands, and the rows that it misses are in
-``signoff/pending``.
+``-`` input. This first schematic does not hold the loop yet. It is too slow
+on the loop's ramps by about a factor of two, and its offset spreads a
+little more than the specification allows. The figures below say where it
+stands, and every row and loop case that it misses is in ``signoff/pending``.
 
 Pins
 ----
@@ -42,15 +43,15 @@ switch of each input is on and the path from a pin to an input gate is a
 single device. During OFS both inputs are tied to VDD.
 
 The first stage is an n-channel pair (W 64 um, L 2 um, 16 fingers, the size
-of the pair test cell) into p-channel current-source loads. Two p-channel
-devices in triode, with their gates at VSS, join the drains and sense their
-common mode, and a common-mode amplifier drives the load gates so that this
-common mode follows a reference. The same triode devices set the stage's
-differential gain, which keeps its swing small so that it recovers quickly
-after the bridge flips. The reference is a third of the way from VDD to a
-replica of the pair's source, made by three equal p-channel diodes in
-series with their bodies tied to their sources. It puts the drains near
-VDD - 0.26 V at tt and tracks the pair's gate-source voltage over corners.
+of the pair test cell) into p-channel current-source loads (W 160 um, L 1 um).
+Two small p-channel devices in triode, with their gates at VSS, join the
+drains and sense their common mode, and a common-mode amplifier drives the
+load gates so that this common mode follows a reference. The same triode
+devices set the stage's differential gain. The reference is a third of the
+way from VDD to a replica of the pair's source, made by three equal
+p-channel diodes in series with their bodies tied to their sources. It puts
+the drains near VDD - 0.26 V at tt and tracks the pair's gate-source voltage
+over corners.
 
 The second stage is a smaller copy of the first, with its own common-mode
 loop on the same reference. The third stage is an n-channel pair with a
@@ -80,10 +81,10 @@ Devices
    * - decoders and control inverters
      - 12 pfet 2 / 0.35, 12 nfet 3 / 0.35, 3 pfet 2 / 0.35, 3 nfet 1 / 0.35
    * - first stage
-     - pair nfet 64 / 2, 16; loads pfet 60 / 0.35, 12; sense pfet 12 / 0.5;
-       amplifier nfet 20 / 0.5, 4 and pfet 15 / 0.35, 3
+     - pair nfet 64 / 2, 16; loads pfet 160 / 1, 32; sense pfet 4 / 0.35;
+       amplifier nfet 20 / 0.5, 4 and pfet 40 / 1, 8
    * - second stage
-     - pair nfet 16 / 0.35, 4; loads pfet 20 / 0.35, 4; sense pfet 6 / 0.5;
+     - pair nfet 16 / 0.35, 4; loads pfet 20 / 0.35, 4; sense pfet 2 / 0.35;
        amplifier nfet 20 / 0.5, 4 and pfet 10 / 0.35
    * - third stage
      - pair nfet 8 / 0.35, 2; mirror pfet 4 / 0.35; load pfet 0.84 and
@@ -95,25 +96,31 @@ Devices
      - mirror nfet L 1 um (2, 40, 20, 10, 10, 10, 1.25 um wide); replica
        nfet 4 / 2; reference pfet 0.42 / 2 three times
 
+Benches
+-------
+
+``benches/offset.sp`` sweeps XA around its Kelvin VDD with OFS and SWAP low,
+first in 1 mV steps over 100 mV each way and then in 10 uV steps around the
+crossing, and reports the trip point (``offset_mv``). At that point it reports
+the least VDS minus VDSAT of the input pair, its tail and its loads
+(``headroom_mv``). The figure reads the devices by their schematic names, so
+the extracted comparator will need another way to find them.
+
+``benches/delay.sp`` finds the trip point, then applies a step from 100 mV
+below it to 10 mV past it in each direction (``delay_ns``), and then ramps up
+and down through it at the loop's slopes of 0.081, 0.594 and 9.13 mV/ns (the
+hand analysis, Comparator in the loop). Each delay is the worse of the two
+edges, from the input's crossing to CMP at half the supply, with CMP loaded by
+2 fF. ``tests/comparator.tcl`` runs the delay bench on a stand-in with known
+unequal edge delays, in both orders, and checks that the worse edge is
+reported, and that a stand-in that never switches gives no figure.
+
 Figures
 -------
 
-The benches are ``benches/offset.sp`` and ``benches/delay.sp``. The offset
-bench sweeps XA around its Kelvin VDD with OFS and SWAP low and reports the
-trip point (``offset_mv``) and the least VDS minus VDSAT of the input pair,
-its tail and its loads at that point (``headroom_mv``). The delay bench finds
-the trip point, then applies a step from 100 mV below it to 10 mV past it in
-each direction, and then ramps up and down through it at the loop's slopes
-(0.081, 0.594 and 9.13 mV/ns, the hand analysis, Comparator in the loop).
-Each delay is the worse of the two edges, from the input's crossing to CMP
-at half the supply, with CMP loaded by 2 fF. ``tests/comparator.tcl`` runs
-the delay bench on a stand-in with known unequal edge delays, in both orders,
-and checks that the worse edge is reported.
-
 These figures are from ``signoff sim signoff/injector.toml offset
 --schematic`` and ``signoff sim signoff/injector.toml delay --schematic`` on
-the schematic of this change (2026-12-20). Offsets are the plain runs, with
-the mismatch sample spread below.
+the schematic of this change (2026-12-20). Offsets are the plain runs.
 
 .. list-table::
    :header-rows: 1
@@ -126,144 +133,260 @@ the mismatch sample spread below.
      - 14.318 MHz ramp (ns)
      - 50 MHz ramp (ns)
    * - tt
-     - -1.74
-     - 89.2
-     - 1.95
-     - 2.19
-     - 1.92
-     - 1.69
+     - -0.55
+     - 79.5
+     - 2.27
+     - 2.51
+     - 2.10
+     - 1.80
    * - ss_cold_low
-     - -0.71
-     - 153.2
-     - 3.76
-     - 7.86
-     - 3.69
-     - 2.28
-   * - ss_hot_low
-     - -2.40
-     - 67.6
-     - 2.65
+     - -0.41
+     - 127.0
+     - 4.70
+     - 5.76
      - 3.45
-     - 2.76
-     - 2.25
-   * - ff_hot_high
-     - 6.12
-     - 25.9
-     - 1.63
-     - 1.49
-     - 1.43
-     - 1.34
-   * - sf_cold_low
-     - -0.54
-     - 157.8
-     - 3.85
-     - 7.61
-     - 3.57
      - 2.39
+   * - ss_hot_low
+     - -0.87
+     - 63.0
+     - 3.21
+     - 3.98
+     - 2.95
+     - 2.36
+   * - ff_hot_high
+     - 1.77
+     - 39.2
+     - 1.86
+     - 1.77
+     - 1.58
+     - 1.49
+   * - sf_cold_low
+     - -0.34
+     - 159.5
+     - 4.99
+     - 5.38
+     - 3.47
+     - 2.57
    * - fs_cold_low
-     - -2.05
-     - 107.8
-     - 2.05
-     - 2.68
-     - 2.26
-     - 1.83
+     - -0.65
+     - 97.6
+     - 2.33
+     - 2.90
+     - 2.36
+     - 1.88
    * - tt_cold_res_low
-     - -1.33
-     - 133.3
-     - 2.25
-     - 4.25
-     - 2.79
-     - 1.89
+     - -0.57
+     - 111.4
+     - 3.03
+     - 3.28
+     - 2.70
+     - 1.97
    * - tt_hot_res_high
-     - -2.10
-     - 46.5
-     - 2.29
-     - 2.46
-     - 2.14
-     - 1.91
+     - -0.73
+     - 48.8
+     - 2.69
+     - 2.78
+     - 2.34
+     - 2.05
    * - limit
-     - offset_sigma 2, offset_3sigma 6
+     - see below
      - 50 or more
      - 2.5
      - 5
      - 1
      - 0.75
 
-Over 30 mismatch samples at tt the offset spreads from -9.59 mV to 7.57 mV
-with a sigma of 4.72 mV, against 2 mV for offset_sigma, and mean plus and
-minus three sigma reach -14.5 mV and 13.8 mV against 6 mV. The supply
-current, with the 10 uA at ``ibias``, is 556 uA at tt, 529 uA at ss, -40 C,
-1.1 V and 657 uA at ff, 85 C, 1.3 V, inside the 742 uA that the energy
-leaves (the hand analysis, Energy).
+Over 30 mismatch samples at tt the offset spreads from -4.20 mV to 3.93 mV
+with a sigma of 2.23 mV, against 2 mV for offset_sigma, and mean plus and
+minus three sigma reach -6.60 mV and 6.78 mV against 6 mV. The supply
+current, with the 10 uA at ``ibias``, is 557 uA at tt, 533 uA at ss, -40 C,
+1.1 V and 657 uA at ff, 85 C, 1.3 V, inside the 742 uA that the energy leaves
+(the hand analysis, Energy).
 
-Rows that the schematic misses
-------------------------------
+In the loop
+-----------
 
-Every delay row misses. The step delay misses 2.5 ns at ss_cold_low,
-ss_hot_low and sf_cold_low, and the ramp delays miss at every corner, by
-about a factor of two at tt. The offset spreads more than twice as far as
-offset_sigma allows, and the systematic offset reaches 6.1 mV at
-ff_hot_high. The headroom misses 50 mV at ff_hot_high (25.9 mV, in the
-loads) and at tt_hot_res_high (46.5 mV).
+``benches/model/loop_comparator.sp`` closes the behavioural loop around the
+comparator's netlist. The case deck includes it ahead of the kit's models
+(``loop::write_comparator_deck`` in ``analysis/loop.tcl``). The control pins
+follow the loop's drivers, both Kelvin inputs are the block's VDD, and an
+added offset is a threshold shift of the ``+`` input device, so that it also
+holds during OFS and follows SWAP. The loop runs at 1.1 V and Rm 125 ohm at
+each device corner's process and temperature. The offsets are added to the
+comparator's own (-0.55 mV at tt).
 
-The cause is the same for speed and offset. The loop's ramps need a delay
-well under a nanosecond at a fraction of a millivolt of overdrive, and with
-L of 0.35 um or more each stage of gain costs about its gain times 0.1 ns on
-a slow ramp. This design keeps each stage's gain near 2 to stay fast, so the
-first two stages together gain only about 3.3, and the offsets of the third
-stage and its mirror are not divided down. A comparator that meets both
-needs more gain in its first stage at the same bandwidth, which the pair's
-drain capacitance (the pair is 64 um wide) does not allow with resistive
-loads.
+``tests/loop_comparator.tcl`` runs eight cases at tt (both crystals, both
+ends of the tracked spread, 0.1 mV and 3 mV), and judges them against growth
+of 40 % and period error of 0.5 %. ``make loop-comparator`` runs the design
+run below, at three device corners and offsets of 0.1, 1 and 3 mV. Its
+figures are from one run of ``make loop-comparator`` on 2026-12-20.
+
+Each cell gives growth and period error. Two of the 36 cases keep growth of
+40 % and period error of 0.5 % (50 MHz, fast end, 3 mV, and 14.318 MHz, fast
+end, 1 mV, both at tt). At tt the comparator's lag shows as period error at
+both ends, as the loop study predicted for a delay past 1 ns. At ss_cold_low
+and ff_hot_high the fast end and every 14.318 MHz case do not start; these
+runs were not taken further, so their cause is not known yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crystal, end
+     - 0.1 mV
+     - 1 mV
+     - 3 mV
+   * - tt
+     - 50 MHz, fast
+     - 42.5 %, 0.740 %
+     - 46.0 %, 0.655 %
+     - 51.1 %, 0.490 %
+   * - tt
+     - 50 MHz, slow
+     - 34.6 %, 1.245 %
+     - 37.5 %, 0.990 %
+     - 39.6 %, 1.025 %
+   * - tt
+     - 14.318 MHz, fast
+     - 89.4 %, 0.514 %
+     - 91.2 %, 0.461 %
+     - 83.2 %, 63.576 %
+   * - tt
+     - 14.318 MHz, slow
+     - 83.5 %, 0.552 %
+     - 85.5 %, 0.614 %
+     - 88.2 %, 0.577 %
+   * - ss_cold_low
+     - 50 MHz, fast
+     - 4.4 %, 41.220 %
+     - 4.9 %, 41.775 %
+     - 4.4 %, 42.040 %
+   * - ss_cold_low
+     - 50 MHz, slow
+     - 49.3 %, 1.520 %
+     - 49.5 %, 3.170 %
+     - 50.0 %, 3643.248 %
+   * - ss_cold_low
+     - 14.318 MHz, fast
+     - 0.8 %, 63.575 %
+     - 0.9 %, 63.611 %
+     - 0.9 %, 63.575 %
+   * - ss_cold_low
+     - 14.318 MHz, slow
+     - 1.7 %, 63.611 %
+     - 1.6 %, 63.576 %
+     - 1.6 %, 63.575 %
+   * - ff_hot_high
+     - 50 MHz, fast
+     - 0.6 %, 51.720 %
+     - 0.6 %, 51.425 %
+     - 0.9 %, 50.880 %
+   * - ff_hot_high
+     - 50 MHz, slow
+     - 42.0 %, 50.790 %
+     - 44.8 %, 50.430 %
+     - 56.7 %, 0.665 %
+   * - ff_hot_high
+     - 14.318 MHz, fast
+     - 0.9 %, 63.575 %
+     - 0.9 %, 63.611 %
+     - 0.7 %, 63.609 %
+   * - ff_hot_high
+     - 14.318 MHz, slow
+     - 1.7 %, 63.611 %
+     - 1.7 %, 63.576 %
+     - 1.5 %, 63.575 %
 
 Attempts
 --------
 
-Each attempt was run on the same benches, in the draft that preceded the
-schematic, on 2026-12-20.
+Each attempt was run on the offset and delay benches on 2026-12-20, the
+first three in a hand-written draft netlist, the rest in the schematic's
+writer. The offset sigmas of the rest are from 30 mismatch samples outside
+signoff, which read about 20 % lower than signoff's own.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
-     - tt step delay
-     - 50 MHz ramp at tt
+     - Offset sigma
+     - Step delay tt / ss_cold_low
+     - 50 MHz ramp tt / ss_cold_low
      - What failed
    * - current-source loads only, two-pair common-mode feedback, one
        mirror stage, three inverters
-     - 8.7 ns
-     - 3.4 ns
+     -
+     - 8.7 ns / 11.5 ns
+     - 3.4 ns / 5.8 ns
      - the high-gain drains recover from a flip only at the small
        differential current, 10 ns for 0.35 V
    * - triode load between the drains, one mirror stage, three inverters
-     - 1.8 ns
-     - 1.5 ns
-     - the cold corners collapsed (the common-mode amplifier's tail and the
-       second stage's tail left saturation), 20 ns at ss_cold_low
-   * - the present three stages, reference at half the replica's drop
-     - 2.4 ns
-     - 1.8 ns
-     - the second and third tails left saturation at the cold corners
-       (step delay 4.1 ns at ss_cold_low), so the reference was moved to a
-       third of the drop
+     -
+     - 1.9 ns / 20.8 ns
+     - 1.5 ns / 6.2 ns
+     - the common-mode amplifier's tail and the second stage's tail left
+       saturation at the cold corners
+   * - three stages, reference at half the replica's drop, four gain
+       inverters
+     - 4.72 mV (signoff)
+     - 1.95 ns / 3.76 ns
+     - 1.69 ns / 2.28 ns
+     - the first two stages gained only 3.3 together, so the later stages'
+       offsets were not divided down
+   * - higher-resistance sense devices in both stages
+     - 2.86 mV
+     - 2.00 ns / 3.47 ns
+     - 1.69 ns / 2.19 ns
+     - the loads' mismatch remained
+   * - the same with loads of 160 / 1 um (this schematic)
+     - 1.78 mV (2.23 mV in signoff)
+     - 2.29 ns / 4.67 ns
+     - 1.78 ns / 2.43 ns
+     - the large load gates slow the common-mode loop, and the cold step
+       recovers slowly
+   * - the same with sense devices of half the width
+     - 1.33 mV
+     - 2.97 ns / 4.89 ns
+     - 1.92 ns / 2.71 ns
+     - every corner misses the step delay
+   * - the same with a p-channel clamp between the first stage's drains
+     - 1.32 mV
+     - 2.73 ns / 4.91 ns
+     - 1.89 ns / 2.67 ns
+     - at the cold corners the clamp's gate bias leaves it off
+   * - the common-mode loop on the tail instead of the loads
+     - 1.71 mV
+     - 2.25 ns / 4.24 ns
+     - 3.21 ns / 1.19 ns
+     - the loop rings, and sf_cold_low gave no figures
+
+A stage-by-stage look at the ramps, on the fourth attempt, shows where the
+time goes. On the 0.594 mV/ns ramp at tt the input matrix lags 0.10 ns, the first stage
+0.47 ns, the second 0.20 ns, the third 0.23 ns, the four gain inverters
+0.69 ns and the output inverter 0.20 ns. At ss_cold_low every stage is
+slower, 3.1 ns in all. With L of 0.35 um or more each stage costs about its
+gain times 0.1 ns on a slow ramp, and the first stage carries the drain
+capacitance of a 64 um pair. A comparator that holds the loop needs a first
+stage whose output node does not carry the pair's drain, such as a folded
+cascode, so that it can gain 8 or more in 0.2 ns, and a gain chain with
+fewer stages. That is the next attempt.
 
 What is not built yet
 ---------------------
 
-The loop cases with the transistor comparator are not run. A deck that puts
-the kit's models into the behavioural loop fails in ngspice, because the
-loop's ``.if`` blocks make ngspice evaluate every parameter of the kit, and
-the kit's typical section leaves some metal-capacitor and redistribution
-parameters undefined. Defining them in the loop's own deck did not help, so
-``benches/model/loop_comparator.sp`` is not in this change. The planted
-fault ``half_width_input_device`` is not planted either, because
-offset_3sigma already fails on the clean schematic, and a fault that a
-failing row catches says nothing. Both stay in ``signoff/pending``.
+The planted fault ``half_width_input_device`` is not planted yet, because
+offset_3sigma already misses on the clean schematic, and a fault is caught
+only by a row that holds without it. A trial run with the first stage's
+``Mina`` at W 32 um moved the offset at tt to 69.7 mV, so the row will catch
+it once the clean comparator meets it. It stays in ``signoff/pending``.
 
 Cost
 ----
 
-``make`` now runs the offset bench 31 times (about 8 s each) and the delay
-bench at eight corners (about 100 s each, most of it the kick ramp), about
-17 CPU minutes in all. ``tests/comparator.tcl`` adds about 10 s to
-``make test``.
+``make`` runs the offset bench 31 times (about 8 s each) and the delay bench
+at eight corners (about 100 s each, most of it the kick ramp), about 17 CPU
+minutes in all. In ``make test``, ``tests/comparator.tcl`` takes about 10 s
+and ``tests/loop_comparator.tcl`` about 31 CPU minutes (four 50 MHz cases
+of about five minutes and four 14.318 MHz cases of about two). The loop cases
+at ss_cold_low are left to ``make loop-comparator`` to keep CI within an
+hour on two cores.

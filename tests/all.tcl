@@ -18,7 +18,8 @@ set scripts [list \
     [list tests/loop_lib.tcl tclsh] \
     [list tests/loop_model.tcl tclsh] \
     [list tests/comparator.tcl tclsh] \
-    [list tests/loop.tcl tclsh]]
+    [list tests/loop.tcl tclsh] \
+    [list tests/loop_comparator.tcl tclsh]]
 
 # Read the misses that the pending list keeps open
 proc listed_misses {} {

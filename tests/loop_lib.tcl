@@ -8,6 +8,9 @@ puts "  margins on each side of their limits"
 check margins_met [loop::keeps_margins {growth_pct 45 period_err_pct 0.4}] "45 % and 0.4 % keep the margins"
 check growth_short [expr {![loop::keeps_margins {growth_pct 44.99 period_err_pct 0.2}]}] "44.99 % misses"
 check period_long [expr {![loop::keeps_margins {growth_pct 70 period_err_pct 0.401}]}] "0.401 % misses"
+check margins_given_met [loop::keeps_margins {growth_pct 40 period_err_pct 0.5} 40 0.5] "40 % and 0.5 % keep limits of 40 % and 0.5 %"
+check margins_given_growth [expr {![loop::keeps_margins {growth_pct 39.99 period_err_pct 0.2} 40 0.5]}] "39.99 % misses 40 %"
+check margins_given_period [expr {![loop::keeps_margins {growth_pct 70 period_err_pct 0.501} 40 0.5]}] "0.501 % misses 0.5 %"
 refuses margins_missing {no period_err_pct} {loop::keeps_margins {growth_pct 70}}
 refuses margins_garbled {no growth_pct} {loop::keeps_margins {growth_pct fast period_err_pct 0.2}}
 
@@ -35,6 +38,29 @@ check matrix_extra [expr {[dict get [dict get [loop::matrix 0.83 1.17 {vdd 1.3}]
 refuses matrix_reversed {not two positive numbers in order} {loop::matrix 1.17 0.83}
 refuses matrix_garbled {not two positive numbers in order} {loop::matrix fast 1.17}
 refuses matrix_zero {not two positive numbers in order} {loop::matrix 0 1.17}
+
+puts "  comparator decks"
+set deck_folder [file join $root build tests loop_lib]
+file delete -force $deck_folder
+if {[catch {loop::write_comparator_deck $deck_folder case_ss ss_cold_low {crystal 14 offset 3m}} path]} {
+    puts "fail comparator_deck: $path"
+} else {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set include_line [lsearch -regexp [split $text \n] {^\.include .*loop_comparator\.sp$}]
+    set library_line [lsearch -regexp [split $text \n] {^\.lib .*sky130\.lib\.spice ss$}]
+    check comparator_deck [expr {$include_line >= 0 && $library_line > $include_line
+        && [regexp -line {^\.temp -40$} $text] && [regexp -line {^\.param comparator_type=3$} $text]
+        && [regexp -line {^\.param offset=3m$} $text]}] "loop first, then the ss models at -40 C, with the case's parameters"
+}
+refuses comparator_deck_corner {unknown device corner} [list loop::write_comparator_deck $deck_folder bad nokit_cold {}]
+set saved_kit $env(PDK_ROOT)
+unset env(PDK_ROOT)
+refuses comparator_deck_no_kit {PDK_ROOT is not set} [list loop::write_comparator_deck $deck_folder bad tt {}]
+set env(PDK_ROOT) [file join $deck_folder nokit]
+refuses comparator_deck_missing_kit {no kit models} [list loop::write_comparator_deck $deck_folder bad tt {}]
+set env(PDK_ROOT) $saved_kit
 
 puts "  figures of a run"
 set output "growth_pct = 70\nperiod_err_pct = 0.2\nenergy_nj = 2.5\nramp_kick_mv_ns = 0.17\nramp_1us_mv_ns = 9.1\nkick_crossing_ns = 10.9"

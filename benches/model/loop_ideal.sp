@@ -33,7 +33,8 @@
 
 * Comparator 1 has a fixed delay. Comparator 2 is two limiting stages with
 * single poles and an inverter chain, with its bandwidth scaled by bandwidth.
-.param comparator=1
+* Comparator 3 is the transistor comparator, biased by ibias.
+.param comparator_type=1 ibias=10u
 .param offset=0 lead=0 tcomp=0.5n kick_extra=0 sharpness=20u
 .param stage_gain=20 stage_swing=0.3 pole1=100meg pole2=200meg bandwidth=1 tchain=0.2n
 
@@ -147,7 +148,17 @@ Bminus minus 0 V = v(swap_drv)*v(sensed) + (1 - v(swap_drv))*v(reference)
 * voltage across the sense switch that is on, for the ramp figures
 Bacross across 0 V = v(on_side) - v(vdd)
 
-.if (comparator == 2)
+.if (comparator_type == 3)
+* Transistor comparator, whose netlist the including deck supplies. Its
+* control pins follow the drivers, and its offset is a threshold shift of its
+* + input device, set in the control section.
+Bph_level ph_level vss V = v(ph_early)*v(vdd, vss)
+Bofs_level ofs_level vss V = v(ofs_drv)*v(vdd, vss)
+Bswap_level swap_level vss V = v(swap_drv)*v(vdd, vss)
+Iibias vdd ibias {ibias}
+Xcomparator xa xb vdd vdd ph_level ofs_level swap_level ibias cmp vdd vss comparator
+.else
+.if (comparator_type == 2)
 * Two limiting stages, each a tanh of the stage's gain and swing into one pole
 Bstage1 0 stage1 I = 0.5*stage_swing*tanh(stage_gain*(v(plus, minus) + offset)/(0.5*stage_swing))
 Rstage1 stage1 0 1
@@ -170,8 +181,8 @@ Ccompare compare 0 5p
 * Delay the first decision by kick_extra more than the others. The kick ends
 * at the first fall of PH, so this holds for starts with last_ph at 0.
 .model kick_delay adc_bridge(in_low=0.5 in_high=0.5
-+ rise_delay={(comparator == 2 ? tchain : tcomp) + kick_extra}
-+ fall_delay={(comparator == 2 ? tchain : tcomp) + kick_extra})
++ rise_delay={(comparator_type == 2 ? tchain : tcomp) + kick_extra}
++ fall_delay={(comparator_type == 2 ? tchain : tcomp) + kick_extra})
 .model kick_latch d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
 .model kick_gate d_and(rise_delay=1p fall_delay=1p)
 .model kick_or d_or(rise_delay=1p fall_delay=1p)
@@ -190,6 +201,8 @@ Akick_select [compare_after compare_first] compare_d kick_or
 Acompare_out [compare_d] [compare_late] driver_out
 Bcmp cmp 0 V = v(vss) + v(compare_late)*v(vdd, vss)
 
+.endif
+
 * Load the quench enable, which this model does not use
 Rqen qen vss 1meg
 
@@ -200,6 +213,8 @@ Rqen qen vss 1meg
 .csparam stop_time={tstop}
 .csparam threshold={-(lead + abs(offset))}
 .csparam blank_time={blank}
+.csparam comparator_kind={comparator_type}
+.csparam offset_volts={offset}
 
 * Merge breakpoints closer than 0.1 ps, because bridge events that nearly
 * coincide with a ramp end stop the transient with a tiny time step. Hold
@@ -211,6 +226,13 @@ Rqen qen vss 1meg
 
 .control
 set num_threads=1
+
+* Shift the transistor comparator's + input device by the offset, so that
+* the offset also holds during OFS and follows SWAP
+if comparator_kind = 3
+  let shift = -offset_volts
+  alter @m.xcomparator.xmina.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shift
+end
 run
 
 * Check that the transient reached its end

@@ -85,21 +85,21 @@ set columns {
     {first stage} {
         Mina   n 64 2 16    d1 plus tail1 vss
         Minb   n 64 2 16    d2 minus tail1 vss
-        Mloada p 60 0.35 12 d1 cmfb1 vdd vdd
-        Mloadb p 60 0.35 12 d2 cmfb1 vdd vdd
-        Msensa p 12 0.5 1   d1 vss cm1 vdd
-        Msensb p 12 0.5 1   d2 vss cm1 vdd
+        Mloada p 160 1 32 d1 cmfb1 vdd vdd
+        Mloadb p 160 1 32 d2 cmfb1 vdd vdd
+        Msensa p 4 0.35 1   d1 vss cm1 vdd
+        Msensb p 4 0.35 1   d2 vss cm1 vdd
         Mcma   n 20 0.5 4   vdd cm1 tailc1 vss
         Mcmb   n 20 0.5 4   cmfb1 vref tailc1 vss
-        Mcmd   p 15 0.35 3  cmfb1 cmfb1 vdd vdd
+        Mcmd   p 40 1 8  cmfb1 cmfb1 vdd vdd
     }
     {second stage} {
         M2a    n 16 0.35 4  e1 d2 tail2 vss
         M2b    n 16 0.35 4  e2 d1 tail2 vss
         M2loada p 20 0.35 4 e1 cmfb2 vdd vdd
         M2loadb p 20 0.35 4 e2 cmfb2 vdd vdd
-        M2sensa p 6 0.5 1   e1 vss cm2 vdd
-        M2sensb p 6 0.5 1   e2 vss cm2 vdd
+        M2sensa p 2 0.35 1   e1 vss cm2 vdd
+        M2sensb p 2 0.35 1   e2 vss cm2 vdd
         M2cma  n 20 0.5 4   vdd cm2 tailc2 vss
         M2cmb  n 20 0.5 4   cmfb2 vref tailc2 vss
         M2cmd  p 10 0.35 1  cmfb2 cmfb2 vdd vdd

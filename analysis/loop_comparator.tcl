@@ -1,0 +1,57 @@
+# Loop cases around the transistor comparator
+
+source [file join [file dirname [info script]] loop.tcl]
+
+# Return the comparator's loop cases as name, corner and parameters: both
+# crystals, both ends of the tracked spread and each offset, at 1.1 V and
+# Rm 125 ohm, at each device corner
+proc comparator_cases {corners offsets} {
+    lassign $loop::tracked_spread low high
+    set cases {}
+    foreach corner $corners {
+        foreach crystal $loop::crystals {
+            foreach {end spread} [list fast $low slow $high] {
+                foreach offset $offsets {
+                    set name "[loop::case_name $crystal 125 $end $offset]_$corner"
+                    lappend cases $name $corner \
+                        [dict create crystal $crystal vdd 1.1 rm 125 spread $spread offset ${offset}m]
+                }
+            }
+        }
+    }
+    return $cases
+}
+
+# Write the decks of a set of cases and return their paths
+proc write_cases {folder cases} {
+    set paths {}
+    foreach {name corner parameters} $cases {
+        lappend paths [loop::write_comparator_deck $folder $name $corner $parameters]
+    }
+    return $paths
+}
+
+# Design run over the three device corners, when run as a script
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set folder [file join $loop::root build loop_comparator]
+    file delete -force $folder
+    set cases [comparator_cases {tt ss_cold_low ff_hot_high} {0.1 1 3}]
+    set paths [write_cases $folder $cases]
+    set results {}
+    proc record {path output status seconds} {
+        global results
+        set name [file rootname [file tail $path]]
+        if {[catch {loop::figures $output $status} figures]} {
+            puts "$name: no figures ($figures), [format %.0f $seconds] s"
+            dict set results $name {}
+            return
+        }
+        dict set results $name $figures
+        puts [format "%s: growth %.1f %%, period %.3f %%, energy %.2f nJ, %.0f s" $name \
+            [dict get $figures growth_pct] [dict get $figures period_err_pct] [dict get $figures energy_nj] $seconds]
+    }
+    puts "[llength $paths] comparator loop cases, [loop::cores] at a time"
+    loop::run_decks $paths [loop::cores] record
+    lassign [loop::summary $results] kept least largest
+    puts "kept growth 45 % and period 0.4 %: $kept of [dict size $results]; least growth $least; largest period error $largest"
+}
