@@ -3,12 +3,12 @@
 * Ramps near a decision in the loop (mV/ns): the kick at 14.318 MHz, and the
 * first decision after 1 us at 14.318 MHz and at 50 MHz
 .param slope_kick=0.081 slope14=0.594 slope50=9.13
-.param span=10m hold=20n edge=10p
+.param span=10m span_kick=3m hold=20n edge=10p
 .param trip=0
 
 * stimulus timing
 .param tk={5*hold}
-.param rk={2*span/(slope_kick*1e6)}
+.param rk={2*span_kick/(slope_kick*1e6)}
 .param t14={tk + 2*rk + 2*hold}
 .param r14={2*span/(slope14*1e6)}
 .param t50={t14 + 2*r14 + 2*hold}
@@ -27,10 +27,10 @@ Vxb xb 0 0
 
 * Input relative to the trip point: a step from 100 mV below to 10 mV above,
 * one from 100 mV above to 10 mV below, then each ramp up and down through
-* it between -span and +span
+* it between -span and +span, or 3 mV for the slow kick ramp
 Vstimulus stimulus 0 pwl(0 -100m {hold} -100m {hold + edge} 10m {2*hold} 10m
-+ {2*hold + edge} 100m {3*hold} 100m {3*hold + edge} -10m {4*hold} -10m {4*hold + edge} {-span}
-+ {tk} {-span} {tk + rk} {span} {tk + rk + hold} {span} {tk + 2*rk + hold} {-span}
++ {2*hold + edge} 100m {3*hold} 100m {3*hold + edge} -10m {4*hold} -10m {4*hold + edge} {-span_kick}
++ {tk} {-span_kick} {tk + rk} {span_kick} {tk + rk + hold} {span_kick} {tk + 2*rk + hold} {-span_kick}
 + {t14} {-span} {t14 + r14} {span} {t14 + r14 + hold} {span} {t14 + 2*r14 + hold} {-span}
 + {t50} {-span} {t50 + r50} {span} {t50 + r50 + hold} {span} {t50 + 2*r50 + hold} {-span}
 + {tend} {-span})
@@ -63,7 +63,7 @@ alterparam trip = $&trip_found
 reset
 
 * steps and ramps
-tran 5p $&stop_time 0 10p
+tran 10p $&stop_time 0 20p
 
 * step delays from the input's 50 % to CMP 50 %, worst edge
 let rise_input = hold_time + edge_time/2

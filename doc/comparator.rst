@@ -109,7 +109,8 @@ the extracted comparator will need another way to find them.
 ``benches/delay.sp`` finds the trip point, then applies a step from 100 mV
 below it to 10 mV past it in each direction (``delay_ns``), and then ramps up
 and down through it at the loop's slopes of 0.081, 0.594 and 9.13 mV/ns (the
-hand analysis, Comparator in the loop). Each delay is the worse of the two
+hand analysis, Comparator in the loop), between 10 mV on each side, or 3 mV
+for the slow kick ramp. Each delay is the worse of the two
 edges, from the input's crossing to CMP at half the supply, with CMP loaded by
 2 fF. ``tests/comparator.tcl`` runs the delay bench on a stand-in with known
 unequal edge delays, in both orders, and checks that the worse edge is
@@ -136,7 +137,7 @@ the schematic of this change (2026-12-20). Offsets are the plain runs.
      - -0.55
      - 79.5
      - 2.27
-     - 2.51
+     - 2.53
      - 2.10
      - 1.80
    * - ss_cold_low
@@ -150,15 +151,15 @@ the schematic of this change (2026-12-20). Offsets are the plain runs.
      - -0.87
      - 63.0
      - 3.21
-     - 3.98
-     - 2.95
+     - 4.04
+     - 2.96
      - 2.36
    * - ff_hot_high
      - 1.77
      - 39.2
      - 1.86
-     - 1.77
-     - 1.58
+     - 1.96
+     - 1.59
      - 1.49
    * - sf_cold_low
      - -0.34
@@ -171,8 +172,8 @@ the schematic of this change (2026-12-20). Offsets are the plain runs.
      - -0.65
      - 97.6
      - 2.33
-     - 2.90
-     - 2.36
+     - 2.94
+     - 2.37
      - 1.88
    * - tt_cold_res_low
      - -0.57
@@ -185,8 +186,8 @@ the schematic of this change (2026-12-20). Offsets are the plain runs.
      - -0.73
      - 48.8
      - 2.69
-     - 2.78
-     - 2.34
+     - 2.97
+     - 2.36
      - 2.05
    * - limit
      - see below
@@ -225,8 +226,13 @@ Each cell gives growth and period error. Two of the 36 cases keep growth of
 40 % and period error of 0.5 % (50 MHz, fast end, 3 mV, and 14.318 MHz, fast
 end, 1 mV, both at tt). At tt the comparator's lag shows as period error at
 both ends, as the loop study predicted for a delay past 1 ns. At ss_cold_low
-and ff_hot_high the fast end and every 14.318 MHz case do not start; these
-runs were not taken further, so their cause is not known yet.
+and ff_hot_high the fast end and every 14.318 MHz case do not start. In a
+shortened run at ss_cold_low (14.318 MHz, slow end, 0.1 mV) CMP fell each
+time with its inputs still 14 mV below the threshold, against a DC offset of
+-0.41 mV there, so the comparator had not recovered from the flip before it
+decided. Each flip hands the first stage a node far below VDD, and its
+common-mode loop, through the 160 um loads, is slow at the cold corner (the
+design review, finding 25).
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +375,11 @@ gain times 0.1 ns on a slow ramp, and the first stage carries the drain
 capacitance of a 64 um pair. A comparator that holds the loop needs a first
 stage whose output node does not carry the pair's drain, such as a folded
 cascode, so that it can gain 8 or more in 0.2 ns, and a gain chain with
-fewer stages. That is the next attempt.
+fewer stages. A folded cascode with a mirror to a single-ended output was
+sketched (offset sigma 2.20 mV, with the systematic offset under 1 mV at
+every corner and 280 uA to 500 uA), but its folding node lagged 0.77 ns on
+the 0.594 mV/ns ramp at tt and its step delay was 4.46 ns, so it is not in
+this change. The design review holds the gap as finding 24.
 
 What is not built yet
 ---------------------
@@ -384,9 +394,9 @@ Cost
 ----
 
 ``make`` runs the offset bench 31 times (about 8 s each) and the delay bench
-at eight corners (about 100 s each, most of it the kick ramp), about 17 CPU
-minutes in all. In ``make test``, ``tests/comparator.tcl`` takes about 10 s
-and ``tests/loop_comparator.tcl`` about 31 CPU minutes (four 50 MHz cases
-of about five minutes and four 14.318 MHz cases of about two). The loop cases
-at ss_cold_low are left to ``make loop-comparator`` to keep CI within an
-hour on two cores.
+at eight corners (about 95 s each), about 17 CPU minutes in all. In
+``make test``, ``tests/comparator.tcl`` takes about 10 s and
+``tests/loop_comparator.tcl`` about 36 CPU minutes (four 50 MHz cases of
+about six minutes and four 14.318 MHz cases of about three, in a local run
+of ``make test`` on 2026-12-20). The loop cases at ss_cold_low are left to
+``make loop-comparator`` to keep CI within an hour on two cores.

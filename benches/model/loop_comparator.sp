@@ -19,3 +19,7 @@
 
 .include ../../build/netlist/comparator.spice
 .include loop_ideal.sp
+
+* comparator, with both Kelvin inputs on the block's VDD
+Iibias vdd ibias {ibias}
+Xcomparator xa xb vdd vdd ph_level ofs_level swap_level ibias cmp vdd vss comparator

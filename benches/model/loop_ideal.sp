@@ -149,14 +149,13 @@ Bminus minus 0 V = v(swap_drv)*v(sensed) + (1 - v(swap_drv))*v(reference)
 Bacross across 0 V = v(on_side) - v(vdd)
 
 .if (comparator_type == 3)
-* Transistor comparator, whose netlist the including deck supplies. Its
-* control pins follow the drivers, and its offset is a threshold shift of its
-* + input device, set in the control section.
+* Control pins of the transistor comparator, which the including deck
+* places, because ngspice looks up a subcircuit even in a branch of .if that
+* is not taken. Its offset is a threshold shift of its + input device, set in
+* the control section.
 Bph_level ph_level vss V = v(ph_early)*v(vdd, vss)
 Bofs_level ofs_level vss V = v(ofs_drv)*v(vdd, vss)
 Bswap_level swap_level vss V = v(swap_drv)*v(vdd, vss)
-Iibias vdd ibias {ibias}
-Xcomparator xa xb vdd vdd ph_level ofs_level swap_level ibias cmp vdd vss comparator
 .else
 .if (comparator_type == 2)
 * Two limiting stages, each a tanh of the stage's gain and swing into one pole
