@@ -222,17 +222,19 @@ of 40 % and period error of 0.5 %. ``make loop-comparator`` runs the design
 run below, at three device corners and offsets of 0.1, 1 and 3 mV. Its
 figures are from one run of ``make loop-comparator`` on 2026-12-20.
 
-Each cell gives growth and period error. Two of the 36 cases keep growth of
-40 % and period error of 0.5 % (50 MHz, fast end, 3 mV, and 14.318 MHz, fast
-end, 1 mV, both at tt). At tt the comparator's lag shows as period error at
-both ends, as the loop study predicted for a delay past 1 ns. At ss_cold_low
-and ff_hot_high the fast end and every 14.318 MHz case do not start. In a
-shortened run at ss_cold_low (14.318 MHz, slow end, 0.1 mV) CMP fell each
-time with its inputs still 14 mV below the threshold, against a DC offset of
--0.41 mV there, so the comparator had not recovered from the flip before it
-decided. Each flip hands the first stage a node far below VDD, and its
-common-mode loop, through the 160 um loads, is slow at the cold corner (the
-design review, finding 25).
+Each cell gives growth and period error. Four of the 36 cases keep growth of
+40 % and period error of 0.5 %. The comparator's lag shows as period error
+at both ends, worst at the slow end and at ss_cold_low, as the loop study
+predicted for a delay past 1 ns. At ff_hot_high five cases stall: PH stops
+toggling before the first microsecond ends, so the run gives no figures. The
+cause is not found yet (the design review, finding 25).
+
+The first run of ``make loop-comparator`` shifted the input device's
+threshold by the offset in place of the kit's own corner shift, which is
+about 19 mV at ss and ff, so its ss_cold_low and ff_hot_high cases ran with
+an offset near 20 mV. The offset is now added to the kit's shift, and the
+ss_cold_low and ff_hot_high rows below are from a second run on 2026-12-20.
+The tt rows are from the first, where the kit's shift is zero.
 
 .. list-table::
    :header-rows: 1
@@ -264,44 +266,44 @@ design review, finding 25).
      - 88.2 %, 0.577 %
    * - ss_cold_low
      - 50 MHz, fast
-     - 4.4 %, 41.220 %
-     - 4.9 %, 41.775 %
-     - 4.4 %, 42.040 %
+     - 32.1 %, 1.485 %
+     - 37.3 %, 0.925 %
+     - 43.9 %, 0.600 %
    * - ss_cold_low
      - 50 MHz, slow
-     - 49.3 %, 1.520 %
-     - 49.5 %, 3.170 %
-     - 50.0 %, 3643.248 %
+     - 26.0 %, 2.455 %
+     - 30.3 %, 1.370 %
+     - 35.4 %, 0.860 %
    * - ss_cold_low
      - 14.318 MHz, fast
-     - 0.8 %, 63.575 %
-     - 0.9 %, 63.611 %
-     - 0.9 %, 63.575 %
+     - 85.4 %, 0.528 %
+     - 89.0 %, 0.481 %
+     - 86.9 %, 63.575 %
    * - ss_cold_low
      - 14.318 MHz, slow
-     - 1.7 %, 63.611 %
-     - 1.6 %, 63.576 %
-     - 1.6 %, 63.575 %
+     - 80.4 %, 0.711 %
+     - 83.1 %, 0.615 %
+     - 87.8 %, 0.614 %
    * - ff_hot_high
      - 50 MHz, fast
-     - 0.6 %, 51.720 %
-     - 0.6 %, 51.425 %
-     - 0.9 %, 50.880 %
+     - 44.4 %, 0.810 %
+     - 49.5 %, 0.540 %
+     - 54.7 %, 0.465 %
    * - ff_hot_high
      - 50 MHz, slow
-     - 42.0 %, 50.790 %
-     - 44.8 %, 50.430 %
-     - 56.7 %, 0.665 %
+     - stalled
+     - 40.1 %, 0.980 %
+     - 42.9 %, 0.885 %
    * - ff_hot_high
      - 14.318 MHz, fast
-     - 0.9 %, 63.575 %
-     - 0.9 %, 63.611 %
-     - 0.7 %, 63.609 %
+     - stalled
+     - stalled
+     - 89.0 %, 63.575 %
    * - ff_hot_high
      - 14.318 MHz, slow
-     - 1.7 %, 63.611 %
-     - 1.7 %, 63.576 %
-     - 1.5 %, 63.575 %
+     - stalled
+     - stalled
+     - 86.3 %, 0.558 %
 
 Attempts
 --------
@@ -399,4 +401,6 @@ at eight corners (about 95 s each), about 17 CPU minutes in all. In
 ``tests/loop_comparator.tcl`` about 36 CPU minutes (four 50 MHz cases of
 about six minutes and four 14.318 MHz cases of about three, in a local run
 of ``make test`` on 2026-12-20). The loop cases at ss_cold_low are left to
-``make loop-comparator`` to keep CI within an hour on two cores.
+``make loop-comparator`` to keep CI within an hour on two cores. A run of
+``.ci/run`` held to two cores (``taskset -c 0,1``) on a fresh clone took
+46 minutes on 2026-12-20.

@@ -442,11 +442,12 @@ run in the loop (the comparator guide), and are numbered on:
    * - 24
      - Blocker
      - No comparator tried meets the loop's ramp limits. Eight attempts
-       gave 1.69 ns to 3.21 ns on the 50 MHz ramp at tt against 0.75 ns, and
+       gave 1.5 ns to 3.4 ns on the 50 MHz ramp at tt against 0.75 ns, and
        the schematic gives 2.10 ns on the 14.318 MHz ramp against 1 ns. With
        L of 0.35 um or more each stage costs about its gain times 0.1 ns on
        a slow ramp at tt, and about 1.6 times that at ss_cold_low. At tt the
-       loop then misses the period margin in 6 of its 8 test cases.
+       loop then misses growth of 40 % or period error of 0.5 % in 7 of its
+       8 test cases.
      - Open. Try a first stage whose output does not carry the 64 um pair's
        drain (a folded cascode was sketched and still lagged 0.77 ns at its
        folding node), and choose again in the loop between a faster
@@ -454,18 +455,11 @@ run in the loop (the comparator guide), and are numbered on:
      - ``tests/loop_comparator.tcl``, whose misses are listed
    * - 25
      - Major
-     - At ff_hot_high and ss_cold_low the loop with the transistor
-       comparator does not start at the fast end nor at 14.318 MHz. In a
-       600 ns run at ss_cold_low, 14.318 MHz, slow end, 0.1 mV, PH toggled
-       every 22 ns, and CMP fell each time with its inputs still 14 mV below
-       the threshold, where its DC offset is -0.41 mV. In the same run at tt
-       CMP fell 0.2 mV to 1 mV past the threshold. Each flip connects a node
-       far below VDD to the first stage, which moves its common mode far
-       from its operating point, and the common-mode loop through the
-       160 um loads recovers in tens of nanoseconds at the cold corner.
-     - Open. Holding both comparator inputs at VDD for the blanking after
-       each flip was tried in the loop and did not help (50 MHz, slow end,
-       0.1 mV at tt gave 31.1 % and 1.62 %, and the 14.318 MHz run at
-       ss_cold_low stalled). The first stage needs a common-mode loop that
-       recovers within the blanking.
+     - At ff_hot_high the loop with the transistor comparator stalls in five
+       cases (14.318 MHz with 0.1 mV and 1 mV at both ends, and 50 MHz at
+       the slow end with 0.1 mV): PH stops toggling before the first
+       microsecond ends. With 3 mV the same crystals run.
+     - Open. The cause is not found. The comparator's own offset at
+       ff_hot_high (+1.77 mV) and the arming, which waits for the detection
+       to be seen low after each flip, are the first suspects.
      - ``make loop-comparator``

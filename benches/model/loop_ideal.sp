@@ -227,9 +227,11 @@ Rqen qen vss 1meg
 set num_threads=1
 
 * Shift the transistor comparator's + input device by the offset, so that
-* the offset also holds during OFS and follows SWAP
+* the offset also holds during OFS and follows SWAP. The kit sets the
+* corner's own threshold shift in the same parameter, so add to it.
 if comparator_kind = 3
-  let shift = -offset_volts
+  op
+  let shift = @m.xcomparator.xmina.msky130_fd_pr__nfet_01v8_lvt[delvto] - offset_volts
   alter @m.xcomparator.xmina.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shift
 end
 run
