@@ -210,9 +210,10 @@ proc loop::keeps_margins {figures {growth_least {}} {period_most {}}} {
 }
 
 # Summarize the figures of a set of cases: how many keep the margins, the
-# least growth and the largest period error, each with its case. A case
-# that failed to run counts as missing both.
-proc loop::summary {results} {
+# least growth and the largest period error, each with its case, against the
+# loop's margins or the given limits. A case that failed to run counts as
+# missing both.
+proc loop::summary {results {growth_least {}} {period_most {}}} {
     set kept 0
     set least {}
     set largest {}
@@ -222,7 +223,7 @@ proc loop::summary {results} {
             set largest [list Inf $case]
             continue
         }
-        if {[keeps_margins $figures]} {
+        if {[keeps_margins $figures $growth_least $period_most]} {
             incr kept
         }
         set growth [dict get $figures growth_pct]

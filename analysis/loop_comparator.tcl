@@ -2,6 +2,11 @@
 
 source [file join [file dirname [info script]] loop.tcl]
 
+# the specification's growth and period limits, which the comparator's loop
+# cases are judged against
+set growth_least 40
+set period_most 0.5
+
 # Return the comparator's loop cases as name, corner and parameters: both
 # crystals, both ends of the tracked spread and each offset, at 1.1 V and
 # Rm 125 ohm, at each device corner
@@ -52,6 +57,6 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     puts "[llength $paths] comparator loop cases, [loop::cores] at a time"
     loop::run_decks $paths [loop::cores] record
-    lassign [loop::summary $results] kept least largest
-    puts "kept growth 45 % and period 0.4 %: $kept of [dict size $results]; least growth $least; largest period error $largest"
+    lassign [loop::summary $results $growth_least $period_most] kept least largest
+    puts "kept growth $growth_least % and period $period_most %: $kept of [dict size $results]; least growth $least; largest period error $largest"
 }

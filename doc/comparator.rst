@@ -200,7 +200,8 @@ the schematic of this change (2026-12-20). Offsets are the plain runs.
 Over 30 mismatch samples at tt the offset spreads from -4.20 mV to 3.93 mV
 with a sigma of 2.23 mV, against 2 mV for offset_sigma, and mean plus and
 minus three sigma reach -6.60 mV and 6.78 mV against 6 mV. The supply
-current, with the 10 uA at ``ibias``, is 557 uA at tt, 533 uA at ss, -40 C,
+current, with the 10 uA at ``ibias``, from an operating point with both
+inputs at VDD run outside signoff on 2026-12-20, is 557 uA at tt, 533 uA at ss, -40 C,
 1.1 V and 657 uA at ff, 85 C, 1.3 V, inside the 742 uA that the energy leaves
 (the hand analysis, Energy).
 
@@ -369,7 +370,9 @@ signoff, which read about 20 % lower than signoff's own.
      - the loop rings, and sf_cold_low gave no figures
 
 A stage-by-stage look at the ramps, on the fourth attempt, shows where the
-time goes. On the 0.594 mV/ns ramp at tt the input matrix lags 0.10 ns, the first stage
+time goes (a transient on the 0.594 mV/ns ramp that times each stage's
+crossing of its own value at the trip point, run outside signoff on
+2026-12-20). On the 0.594 mV/ns ramp at tt the input matrix lags 0.10 ns, the first stage
 0.47 ns, the second 0.20 ns, the third 0.23 ns, the four gain inverters
 0.69 ns and the output inverter 0.20 ns. At ss_cold_low every stage is
 slower, 3.1 ns in all. With L of 0.35 um or more each stage costs about its

@@ -4,10 +4,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root analysis loop_comparator.tcl]
 set folder [file join $root build tests loop_comparator]
 
-# The specification's growth and period limits
-set growth_least 40
-set period_most 0.5
-
 proc judge {path output status seconds} {
     global growth_least period_most
     set name [file rootname [file tail $path]]

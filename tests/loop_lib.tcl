@@ -22,6 +22,8 @@ foreach {name results} [list summary_least_first $low_first summary_least_last $
     check $name [expr {$kept == 2 && $least eq {50 a} && $largest eq {0.3 a}}] "kept $kept, least $least, largest $largest"
 }
 set crossed {a {growth_pct 50 period_err_pct 0.1} b {growth_pct 60 period_err_pct 0.45}}
+lassign [loop::summary {a {growth_pct 40 period_err_pct 0.45} b {growth_pct 39.99 period_err_pct 0.2}} 40 0.5] kept least largest
+check summary_given_limits [expr {$kept == 1 && $least eq {39.99 b} && $largest eq {0.45 a}}] "kept $kept against 40 % and 0.5 %, least $least, largest $largest"
 lassign [loop::summary $crossed] kept least largest
 check summary_crossed [expr {$kept == 1 && $least eq {50 a} && $largest eq {0.45 b}}] "kept $kept, least $least, largest $largest"
 lassign [loop::summary {a {growth_pct 70 period_err_pct 0.1} b {}}] kept least largest

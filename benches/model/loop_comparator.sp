@@ -1,6 +1,6 @@
 * Behavioural start-up loop around the transistor comparator
 
-* Include this deck ahead of the kit's models, and set comparator=3. The
+* Include this deck ahead of the kit's models, and set comparator_type=3. The
 * kit's typical sections leave the parameters below undefined, and ngspice
 * evaluates every model of a deck that uses .if, so they are set to zero
 * here. Only metal capacitors and redistribution resistors use them, and the
