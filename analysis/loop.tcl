@@ -98,6 +98,12 @@ proc loop::write_comparator_deck {folder name corner parameters} {
     }
     lassign [dict get $device_corners $corner] section temperature
     file mkdir $folder
+    # ngspice start-up settings as signoff sets them: the kit's models are
+    # read in HSPICE compatibility mode, which moves the comparator's delay
+    # by up to 0.6 ns at the cold corners against the default mode
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $channel
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel "* $name at $corner"

@@ -56,8 +56,17 @@ Ccmp cmp 0 2f
 set num_threads=1
 let half = supply/2
 
-* find the trip point
-dc vstimulus -30m 30m 0.02m
+* find the trip point: a coarse sweep, then two finer ones around the last
+* crossing, which end in 1 uV steps
+dc vstimulus -30m 30m 1m
+meas dc coarse when v(cmp)=half cross=1
+let low = coarse - 1m
+let high = coarse + 1m
+dc vstimulus $&low $&high 20u
+meas dc medium when v(cmp)=half cross=1
+let low = medium - 50u
+let high = medium + 50u
+dc vstimulus $&low $&high 1u
 meas dc trip_found when v(cmp)=half cross=1
 alterparam trip = $&trip_found
 reset

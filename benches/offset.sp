@@ -21,28 +21,31 @@ Ccmp cmp 0 2f
 set num_threads=1
 let half = supply/2
 
-* Trip point of CMP relative to the Kelvin VDD: a coarse sweep, then a fine
-* one around the coarse crossing
-dc vinput -100m 100m 1m
+* Trip point of CMP relative to the Kelvin VDD: a coarse sweep, then two
+* finer ones around the last crossing, which end in 5 uV steps
+dc vinput -100m 100m 5m
 meas dc coarse when v(cmp)=half cross=1
-let low = coarse - 1.5m
-let high = coarse + 1.5m
-dc vinput $&low $&high 0.01m
+let low = coarse - 5m
+let high = coarse + 5m
+dc vinput $&low $&high 0.2m
+meas dc medium when v(cmp)=half cross=1
+let low = medium - 0.25m
+let high = medium + 0.25m
+dc vinput $&low $&high 5u
 meas dc trip when v(cmp)=half cross=1
 let offset_mv = 1000*trip
 print offset_mv
 
 * Operating point at the trip point. The headroom is the least VDS minus
-* VDSAT over the input pair, its tail and its loads.
+* VDSAT over the input pair and its tail, the devices of the first stage that
+* must stay in saturation (its loads are p-channel devices in triode by design)
 alter vinput dc = $&trip
 op
 let margin_ina = abs(@m.xdut.xmina.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmina.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_inb = abs(@m.xdut.xminb.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xminb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_tail = abs(@m.xdut.xmtail1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmtail1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin_loada = abs(@m.xdut.xmloada.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmloada.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_loadb = abs(@m.xdut.xmloadb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmloadb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let headroom = margin_ina
-foreach margin margin_inb margin_tail margin_loada margin_loadb
+foreach margin margin_inb margin_tail
   if $margin lt headroom
     let headroom = $margin
   end

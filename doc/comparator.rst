@@ -4,10 +4,12 @@ Comparator
 The comparator decides when the current in the sense switch that is on
 reverses. It compares the on-side crystal node with the Kelvin VDD of that
 side's sense switch, and drives ``CMP`` high when its ``+`` input is above its
-``-`` input. This first schematic does not hold the loop yet. It is too slow
-on the loop's ramps by about a factor of two, and its offset spreads a
-little more than the specification allows. The figures below say where it
-stands, and every row and loop case that it misses is in ``signoff/pending``.
+``-`` input. This second schematic meets the offset rows, the headroom row
+and the kick's ramp on its schematic. It misses the 10 mV step delay at three
+cold or slow corners, the 14.318 MHz ramp at five corners and the 50 MHz ramp
+at every corner, and the loop keeps its margins in only some of its cases.
+The figures below say where it stands, and every row and loop case that it
+misses is in ``signoff/pending``.
 
 Pins
 ----
@@ -43,25 +45,35 @@ switch of each input is on and the path from a pin to an input gate is a
 single device. During OFS both inputs are tied to VDD.
 
 The first stage is an n-channel pair (W 64 um, L 2 um, 16 fingers, the size
-of the pair test cell) into p-channel current-source loads (W 160 um, L 1 um).
-Two small p-channel devices in triode, with their gates at VSS, join the
-drains and sense their common mode, and a common-mode amplifier drives the
-load gates so that this common mode follows a reference. The same triode
-devices set the stage's differential gain. The reference is a third of the
-way from VDD to a replica of the pair's source, made by three equal
-p-channel diodes in series with their bodies tied to their sources. It puts
-the drains near VDD - 0.26 V at tt and tracks the pair's gate-source voltage
-over corners.
+of the pair test cell) into two p-channel loads in triode (W 4.2 um,
+L 0.35 um) with their gates at VSS. A load in triode with an overdrive of
+about 0.7 V is a resistor whose mismatch is its threshold mismatch divided by
+that overdrive, so it adds little offset, and the stage has no common-mode
+loop to slow it. The drains sit where the tail current times the loads'
+resistance puts them, and that is held by a replica: one load at a fifth of
+the width carries a tenth of the first tail's current, and an amplifier
+compares its drain with a reference and sets the gate of every tail, so that
+each stage's drains sit at the reference. The reference is a third of the way
+from VDD to a replica of the pair's source, made by three equal p-channel
+diodes in series with their bodies tied to their sources, and puts the
+drains near VDD - 0.21 V at tt. The tail currents therefore follow the
+loads' resistance over the corners: 203 uA in the first stage at tt.
 
-The second stage is a smaller copy of the first, with its own common-mode
-loop on the same reference. The third stage is an n-channel pair with a
-p-channel mirror that turns the signal single-ended. Its output is loaded by
-a shorted copy of the next inverter, which holds it near that inverter's
-switching point and sets the gain. Four inverters, each loaded by a shorted
-copy of itself at 0.42 of its width, follow, and a last inverter drives
-``CMP``. The bias mirror takes 10 uA at ``ibias`` and gives 200 uA to the
-first stage, 100 uA to the second, 50 uA to the third, 25 uA to each
-common-mode amplifier and 6.25 uA to the replica.
+The second, third and fourth stages are smaller copies of the first, each
+with loads in triode scaled to its current, so that every stage gains about
+3 to 5. The fourth stage has a lead: its tail is split in two, one for each
+side, and its sources are joined by an n-channel device in triode (W 1 um,
+L 1 um, gate at VDD) with an n-channel capacitor of about 0.4 pF from each
+source to VDD. Below the corner set by that resistor and capacitor the
+stage is degenerated and gains less; above it the capacitors bypass the
+resistor. On a ramp this acts as a zero that cancels part of the other
+stages' lag, so the stage's output crosses earlier than it would without it.
+It is not the loop study's designed-in lead (the hand analysis, Loop
+architecture), which moved the threshold: this one has no effect at DC, and
+so leaves the offset and the trip point where they are.
+
+A fifth stage, an n-channel pair into a p-channel mirror, turns the signal
+single-ended at a high-impedance node, and two inverters drive ``CMP``.
 
 The schematic is written by ``cells/comparator/schematic.tcl`` from its
 device table, with a net label on every terminal. Run it with ``tclsh``
@@ -80,33 +92,40 @@ Devices
      - 10 pfet 40 / 0.35, 4
    * - decoders and control inverters
      - 12 pfet 2 / 0.35, 12 nfet 3 / 0.35, 3 pfet 2 / 0.35, 3 nfet 1 / 0.35
+   * - bias, replica and reference
+     - mirror nfet 2 / 1; amplifier nfet 8 / 1, 2 on an nfet 2 / 1 tail,
+       pfet mirror 8 / 0.35, 2; replica load pfet 0.84 / 0.35 on an nfet
+       4 / 1; reference source follower nfet 4 / 2 on an nfet 1.25 / 1, and
+       pfet 0.42 / 2 three times
    * - first stage
-     - pair nfet 64 / 2, 16; loads pfet 160 / 1, 32; sense pfet 4 / 0.35;
-       amplifier nfet 20 / 0.5, 4 and pfet 40 / 1, 8
+     - tail nfet 40 / 1, 20; pair nfet 64 / 2, 16; loads pfet 4.2 / 0.35
    * - second stage
-     - pair nfet 16 / 0.35, 4; loads pfet 20 / 0.35, 4; sense pfet 2 / 0.35;
-       amplifier nfet 20 / 0.5, 4 and pfet 10 / 0.35
+     - tail nfet 20 / 1, 10; pair nfet 32 / 0.35, 8; loads pfet 2.1 / 0.35
    * - third stage
-     - pair nfet 8 / 0.35, 2; mirror pfet 4 / 0.35; load pfet 0.84 and
-       nfet 0.42 / 0.35
-   * - gain chain and output
-     - 4 inverters pfet 2, nfet 1 / 0.35 with loads pfet 0.84, nfet 0.42;
-       output pfet 4, nfet 2 / 0.35
-   * - bias and reference
-     - mirror nfet L 1 um (2, 40, 20, 10, 10, 10, 1.25 um wide); replica
-       nfet 4 / 2; reference pfet 0.42 / 2 three times
+     - tail nfet 10 / 1, 5; pair nfet 8 / 0.35, 2; loads pfet 1.05 / 0.35
+   * - fourth stage and its lead
+     - tails nfet 5 / 1 twice; pair nfet 4 / 0.35; loads pfet 1.05 / 0.35;
+       resistor nfet 1 / 1; capacitors nfet 50 / 1, 5 twice
+   * - fifth stage and output
+     - tail nfet 6 / 1, 3; pair nfet 4 / 0.35; mirror pfet 2 / 0.35;
+       inverters pfet 2, nfet 1 / 0.35 and pfet 4, nfet 2 / 0.35
 
 Benches
 -------
 
 ``benches/offset.sp`` sweeps XA around its Kelvin VDD with OFS and SWAP low,
-first in 1 mV steps over 100 mV each way and then in 10 uV steps around the
-crossing, and reports the trip point (``offset_mv``). At that point it reports
-the least VDS minus VDSAT of the input pair, its tail and its loads
-(``headroom_mv``). The figure reads the devices by their schematic names, so
-the extracted comparator will need another way to find them.
+first in 5 mV steps over 100 mV each way, then in 0.2 mV steps over 5 mV
+each side of that crossing and in 5 uV steps over 0.25 mV each side of the
+next, and reports the trip point (``offset_mv``). At that point it reports
+the least VDS minus VDSAT of the input pair and its tail (``headroom_mv``),
+the first-stage devices that must stay in saturation; the loads are in
+triode by design, and the first schematic's figure, which also read its
+current-source loads, is not comparable. The figure reads the devices by
+their schematic names, so the extracted comparator will need another way to
+find them.
 
-``benches/delay.sp`` finds the trip point, then applies a step from 100 mV
+``benches/delay.sp`` finds the trip point in the same way, in steps of 1 mV,
+20 uV and 1 uV, then applies a step from 100 mV
 below it to 10 mV past it in each direction (``delay_ns``), and then ramps up
 and down through it at the loop's slopes of 0.081, 0.594 and 9.13 mV/ns (the
 hand analysis, Comparator in the loop), between 10 mV on each side, or 3 mV
@@ -114,14 +133,27 @@ for the slow kick ramp. Each delay is the worse of the two
 edges, from the input's crossing to CMP at half the supply, with CMP loaded by
 2 fF. ``tests/comparator.tcl`` runs the delay bench on a stand-in with known
 unequal edge delays, in both orders, and checks that the worse edge is
-reported, and that a stand-in that never switches gives no figure.
+reported, and that a stand-in that never switches gives no figure. It runs
+the offset bench on a stand-in with a planted trip point of each sign, which
+it must read within 5 uV, on one that never switches, which must give no
+figure, and on three kit devices at one bias whose drains are set so that
+the least margin sits at each of the three in turn, which the headroom must
+pick.
+
+Both searches replaced single sweeps in 10 uV and 20 uV steps, which cost
+more than half of the benches' run time in signoff's compatibility mode.
+On this schematic the offsets agree with the old search within 2 uV
+(5 mismatch samples), and the kick's delay moves by up to 0.1 ns at
+ss_cold_low, because 20 uV steps put the trip point up to 10 uV off and
+the kick's ramp passes 10 uV in 0.12 ns.
 
 Figures
 -------
 
-These figures are from ``signoff sim signoff/injector.toml offset
---schematic`` and ``signoff sim signoff/injector.toml delay --schematic`` on
-the schematic of this change (2026-12-20). Offsets are the plain runs.
+These figures are from one run of ``signoff run signoff/injector.toml`` on
+the schematic of this change (2026-12-20), which simulates the offset and
+delay benches at every CI corner and the offset at 30 mismatch samples at tt.
+Offsets are the plain runs.
 
 .. list-table::
    :header-rows: 1
@@ -134,61 +166,61 @@ the schematic of this change (2026-12-20). Offsets are the plain runs.
      - 14.318 MHz ramp (ns)
      - 50 MHz ramp (ns)
    * - tt
-     - -0.55
-     - 79.5
-     - 2.27
-     - 2.53
-     - 2.10
-     - 1.80
-   * - ss_cold_low
-     - -0.41
-     - 127.0
-     - 4.70
-     - 5.76
-     - 3.45
-     - 2.39
-   * - ss_hot_low
-     - -0.87
-     - 63.0
-     - 3.21
-     - 4.04
-     - 2.96
-     - 2.36
-   * - ff_hot_high
-     - 1.77
-     - 39.2
-     - 1.86
+     - 0.11
+     - 343.6
      - 1.96
-     - 1.59
-     - 1.49
+     - 1.69
+     - 0.78
+     - 1.27
+   * - ss_cold_low
+     - 0.12
+     - 301.1
+     - 2.93
+     - 3.19
+     - 1.61
+     - 2.22
+   * - ss_hot_low
+     - 0.18
+     - 282.6
+     - 2.73
+     - 2.44
+     - 1.12
+     - 1.90
+   * - ff_hot_high
+     - -0.08
+     - 261.5
+     - 1.64
+     - 1.00
+     - 0.35
+     - 0.94
    * - sf_cold_low
-     - -0.34
-     - 159.5
-     - 4.99
-     - 5.38
-     - 3.47
-     - 2.57
+     - 0.19
+     - 356.2
+     - 3.42
+     - 3.48
+     - 2.02
+     - 2.46
    * - fs_cold_low
-     - -0.65
-     - 97.6
-     - 2.33
-     - 2.94
-     - 2.37
-     - 1.88
+     - 0.12
+     - 240.8
+     - 1.90
+     - 2.22
+     - 1.18
+     - 1.36
    * - tt_cold_res_low
-     - -0.57
-     - 111.4
-     - 3.03
-     - 3.28
-     - 2.70
-     - 1.97
+     - 0.12
+     - 292.9
+     - 2.26
+     - 2.48
+     - 1.26
+     - 1.65
    * - tt_hot_res_high
-     - -0.73
-     - 48.8
-     - 2.69
-     - 2.97
-     - 2.36
-     - 2.05
+     - 0.13
+     - 273.3
+     - 2.35
+     - 1.87
+     - 0.86
+     - 1.57
    * - limit
      - see below
      - 50 or more
@@ -197,45 +229,56 @@ the schematic of this change (2026-12-20). Offsets are the plain runs.
      - 1
      - 0.75
 
-Over 30 mismatch samples at tt the offset spreads from -4.20 mV to 3.93 mV
-with a sigma of 2.23 mV, against 2 mV for offset_sigma, and mean plus and
-minus three sigma reach -6.60 mV and 6.78 mV against 6 mV. The supply
-current, with the 10 uA at ``ibias``, from an operating point with both
-inputs at VDD run outside signoff on 2026-12-20, is 557 uA at tt, 533 uA at ss, -40 C,
-1.1 V and 657 uA at ff, 85 C, 1.3 V, inside the 742 uA that the energy leaves
-(the hand analysis, Energy).
+Over the 30 mismatch samples at tt the offset spreads from -3.46 mV to
+4.40 mV with a sigma of 1.78 mV against 2 mV for offset_sigma, and mean plus
+and minus three sigma reach -5.02 mV and 5.68 mV against 6 mV. Both offset
+rows, the headroom row and the kick's ramp are met at every corner. The step
+delay misses 2.5 ns at ss_cold_low, ss_hot_low and sf_cold_low; the
+14.318 MHz ramp meets 1 ns at tt, ff_hot_high and tt_hot_res_high only; the
+50 MHz ramp misses 0.75 ns everywhere.
+
+The mismatch sigma depends on which random values the samples draw. Outside
+signoff, 100 samples of the same netlist in a copy of signoff's offset deck,
+with signoff's ngspice settings, gave a sigma of 1.54 mV, and their first 30
+gave 1.78 mV, the same as signoff's (2026-12-20). So the row's 30 samples
+read above the larger run, and the row holds with about 10 % to spare.
+
+The supply current, with the 10 uA at ``ibias``, from an operating point with
+both inputs at VDD run outside signoff on 2026-12-20, is 479 uA at tt,
+308 uA at ss, -40 C, 1.1 V and 721 uA at ff, 85 C, 1.3 V, inside the 742 uA
+that the energy leaves (the hand analysis, Energy). It follows the loads'
+resistance, as the tails do.
 
 In the loop
 -----------
 
 ``benches/model/loop_comparator.sp`` closes the behavioural loop around the
 comparator's netlist. The case deck includes it ahead of the kit's models
-(``loop::write_comparator_deck`` in ``analysis/loop.tcl``). The control pins
-follow the loop's drivers, both Kelvin inputs are the block's VDD, and an
-added offset is a threshold shift of the ``+`` input device, so that it also
-holds during OFS and follows SWAP. The loop runs at 1.1 V and Rm 125 ohm at
-each device corner's process and temperature. The offsets are added to the
-comparator's own (-0.55 mV at tt).
+(``loop::write_comparator_deck`` in ``analysis/loop.tcl``), and the deck's
+folder gets the ngspice start-up settings that signoff uses, with the kit
+read in HSPICE compatibility mode. The control pins follow the loop's
+drivers, both Kelvin inputs are the block's VDD, and an added offset is a
+threshold shift of the ``+`` input device on top of the kit's own, so that it
+also holds during OFS and follows SWAP. The loop runs at 1.1 V and Rm
+125 ohm at each device corner's process and temperature. The offsets are
+added to the comparator's own (0.11 mV at tt).
 
 ``tests/loop_comparator.tcl`` runs eight cases at tt (both crystals, both
 ends of the tracked spread, 0.1 mV and 3 mV), and judges them against growth
-of 40 % and period error of 0.5 %. ``make loop-comparator`` runs the design
-run below, at three device corners and offsets of 0.1, 1 and 3 mV. Its
-figures are from one run of ``make loop-comparator`` on 2026-12-20.
+of 40 % and period error of 0.5 %. Five pass; the three misses are 50 MHz
+cases, listed in ``signoff/pending``. ``make loop-comparator`` runs the
+design run below, at three device corners and offsets of 0.1, 1 and 3 mV.
+Its figures are from one run of ``make loop-comparator`` on 2026-12-20.
 
-Each cell gives growth and period error. Four of the 36 cases keep growth of
-40 % and period error of 0.5 %. The comparator's lag shows as period error
-at both ends, worst at the slow end and at ss_cold_low, as the loop study
-predicted for a delay past 1 ns. At ff_hot_high five cases stall: PH stops
-toggling before the first microsecond ends, so the run gives no figures. The
-cause is not found yet (the design review, finding 25).
-
-The first run of ``make loop-comparator`` shifted the input device's
-threshold by the offset in place of the kit's own corner shift, which is
-about 19 mV at ss and ff, so its ss_cold_low and ff_hot_high cases ran with
-an offset near 20 mV. The offset is now added to the kit's shift, and the
-ss_cold_low and ff_hot_high rows below are from a second run on 2026-12-20.
-The tt rows are from the first, where the kit's shift is zero.
+Each cell gives growth and period error. 19 of the 36 cases keep growth of
+40 % and period error of 0.5 %, against 4 with the first schematic. Every
+14.318 MHz case at tt and ss_cold_low keeps them, and so do the 50 MHz fast
+end at tt with 1 mV and 3 mV and at ff_hot_high. The 50 MHz cases miss on
+period error as the loop study predicted for a lag past 0.75 ns on that
+ramp, worst at the slow end and at ss_cold_low. At ff_hot_high the same five
+cases stall as with the first schematic: PH stops toggling before the first
+microsecond ends, so the run gives no figures (the design review,
+finding 25).
 
 .. list-table::
    :header-rows: 1
@@ -247,72 +290,82 @@ The tt rows are from the first, where the kit's shift is zero.
      - 3 mV
    * - tt
      - 50 MHz, fast
-     - 42.5 %, 0.740 %
-     - 46.0 %, 0.655 %
-     - 51.1 %, 0.490 %
+     - 49.8 %, 0.545 %
+     - 54.2 %, 0.480 %
+     - 57.7 %, 0.405 %
    * - tt
      - 50 MHz, slow
-     - 34.6 %, 1.245 %
-     - 37.5 %, 0.990 %
-     - 39.6 %, 1.025 %
+     - 38.9 %, 0.935 %
+     - 43.0 %, 0.830 %
+     - 48.0 %, 0.585 %
    * - tt
      - 14.318 MHz, fast
-     - 89.4 %, 0.514 %
-     - 91.2 %, 0.461 %
-     - 83.2 %, 63.576 %
+     - 90.9 %, 0.309 %
+     - 92.7 %, 0.276 %
+     - 94.6 %, 0.300 %
    * - tt
      - 14.318 MHz, slow
-     - 83.5 %, 0.552 %
-     - 85.5 %, 0.614 %
-     - 88.2 %, 0.577 %
+     - 85.8 %, 0.388 %
+     - 87.7 %, 0.309 %
+     - 90.8 %, 0.305 %
    * - ss_cold_low
      - 50 MHz, fast
-     - 32.1 %, 1.485 %
-     - 37.3 %, 0.925 %
-     - 43.9 %, 0.600 %
+     - 35.1 %, 0.865 %
+     - 42.8 %, 0.615 %
+     - 47.6 %, 0.535 %
    * - ss_cold_low
      - 50 MHz, slow
-     - 26.0 %, 2.455 %
-     - 30.3 %, 1.370 %
-     - 35.4 %, 0.860 %
+     - 27.3 %, 1.290 %
+     - 34.1 %, 0.975 %
+     - 35.7 %, 1.285 %
    * - ss_cold_low
      - 14.318 MHz, fast
-     - 85.4 %, 0.528 %
-     - 89.0 %, 0.481 %
-     - 86.9 %, 63.575 %
+     - 88.3 %, 0.339 %
+     - 91.4 %, 0.310 %
+     - 93.2 %, 0.302 %
    * - ss_cold_low
      - 14.318 MHz, slow
-     - 80.4 %, 0.711 %
-     - 83.1 %, 0.615 %
-     - 87.8 %, 0.614 %
+     - 83.6 %, 0.444 %
+     - 85.9 %, 0.472 %
+     - 89.6 %, 0.428 %
    * - ff_hot_high
      - 50 MHz, fast
-     - 44.4 %, 0.810 %
-     - 49.5 %, 0.540 %
-     - 54.7 %, 0.465 %
+     - 57.0 %, 0.435 %
+     - 58.8 %, 0.435 %
+     - 61.8 %, 0.350 %
    * - ff_hot_high
      - 50 MHz, slow
      - stalled
-     - 40.1 %, 0.980 %
-     - 42.9 %, 0.885 %
+     - 48.2 %, 0.630 %
+     - 52.6 %, 0.525 %
    * - ff_hot_high
      - 14.318 MHz, fast
      - stalled
      - stalled
-     - 89.0 %, 63.575 %
+     - 93.1 %, 0.246 %
    * - ff_hot_high
      - 14.318 MHz, slow
      - stalled
      - stalled
-     - 86.3 %, 0.558 %
+     - 87.8 %, 0.328 %
+
+The first schematic's loop figures were run without the compatibility mode
+and are not repeated here; its table is in this guide's history.
 
 Attempts
 --------
 
-Each attempt was run on the offset and delay benches on 2026-12-20, the
-first three in a hand-written draft netlist, the rest in the schematic's
-writer. The offset sigmas of the rest are from 30 mismatch samples outside
-signoff, which read about 20 % lower than signoff's own.
+The first eight attempts led to the first schematic, the rest to this one.
+Each was run on the offset and delay benches on 2026-12-20, the first three
+in a hand-written draft netlist, the rest in the schematic's writer, all
+outside signoff in decks that take the kit's corner sections directly and,
+unlike signoff, without ngspice's HSPICE compatibility mode
+(``ngbehavior=hsa``). In that mode this schematic's step delay is 1.96 ns at
+tt and 2.93 ns at ss_cold_low, and without it 2.05 ns and 3.56 ns, so the
+attempts' cold figures read high against signoff's. The offset sigmas are from 30 mismatch samples of the kit's tt_mm section, or
+100 where the cell says so, in the same default mode; for this schematic
+that mode gives 1.46 mV over 100 samples where signoff's settings give
+1.54 mV.
 
 .. list-table::
    :header-rows: 1
@@ -368,6 +421,98 @@ signoff, which read about 20 % lower than signoff's own.
      - 2.25 ns / 4.24 ns
      - 3.21 ns / 1.19 ns
      - the loop rings, and sf_cold_low gave no figures
+   * - loads in triode (L 0.5 um) with their gates at VSS, tails set by
+       a replica amplifier, the first schematic's third stage and gain
+       inverters
+     - 1.41 mV
+     - 2.49 ns / 5.14 ns
+     - 1.95 ns / 2.76 ns
+     - at full steer the loads left triode and the pair's drain fell into
+       the pair's triode region; at sf_cold_low the first stage took 4 ns
+       to recover
+   * - the same with loads of L 0.35 um, input switches of 80 um, a second
+       stage into a mirror and four shunted inverters
+     - 1.69 mV
+     - 2.11 ns / 3.15 ns
+     - 1.68 ns / 2.60 ns
+     - inverters held at their switching point are near weak inversion at
+       1.1 V and -40 C; the kick's ramp took 6.80 ns at ss_cold_low
+   * - four stages with loads in triode, a mirror stage and two inverters,
+       input switches of 80 um
+     - 1.34 mV
+     - 2.43 ns / 3.98 ns
+     - 2.00 ns / 3.05 ns
+     - each stage adds 0.2 ns at tt and 0.4 ns at the cold corners; the
+       step took 4.51 ns at sf_cold_low
+   * - the same with fixed tails from IBIAS
+     - 1.70 mV
+     - 1.81 ns / 3.19 ns
+     - 1.63 ns / 2.07 ns
+     - the loads' drop follows their resistance: 0.14 V at tt, where the
+       first stage gains only 2.1, and 0.25 V at sf_cold_low, where the
+       step took 3.73 ns
+   * - fixed tails, with the loads' gates set by a second replica loop
+     - 1.99 mV
+     - 2.55 ns / 2.98 ns
+     - 1.85 ns / 1.99 ns
+     - the delays barely move over the corners, but the loads' gates sit
+       at 0.3 V at tt, and their lower overdrive raises their mismatch
+   * - four stages with 40 um switches and loads 1.4 times wider
+     - 1.44 mV (1.64 mV of 100)
+     - 2.03 ns / 3.14 ns
+     - 1.71 ns / 2.49 ns
+     - signoff's 30 samples gave 2.09 mV; the step took 2.91 ns at
+       sf_cold_low in signoff
+   * - the same with loads 1.7 times wider
+     - 1.51 mV
+     - 1.84 ns / 2.74 ns
+     - 1.57 ns / 2.20 ns
+     - 789 uA at ff, 85 C, 1.3 V, past the 742 uA that the energy leaves
+   * - the 1.4 times wider version with leads in the second and third
+       stages
+     - 2.22 mV of 100
+     - 1.38 ns / 2.53 ns
+     - 0.92 ns / 1.79 ns
+     - the second stage's split tails and its lower gain at DC raised the
+       offset
+   * - the same with a second-stage pair of 32 um and split tails of
+       L 2 um
+     - 1.77 mV of 100
+     - 1.66 ns / 7.76 ns
+     - 1.08 ns / 2.39 ns
+     - the long tails slowed the step at the cold corners to 7.76 ns and
+       9.59 ns
+   * - a lead in the third stage only, a second-stage pair of 32 um and an
+       input pair of 96 um
+     - 1.38 mV of 100
+     - 2.15 ns / 3.88 ns
+     - 1.40 ns / 2.49 ns
+     - the larger input pair's capacitance cost what the lead gained at the
+       cold corners (step 4.54 ns at sf_cold_low)
+   * - a lead in the fourth stage with 0.6 pF, a second-stage pair of 32 um
+     - 1.42 mV of 100
+     - 2.05 ns / 3.56 ns
+     - 1.31 ns / 2.54 ns
+     - the 14.318 MHz ramp's delay was -0.41 ns at ff_hot_high
+   * - leads in the second and fourth stages, an input pair of 128 um
+     - 1.41 mV of 100
+     - 1.91 ns / 3.85 ns
+     - 1.11 ns / 2.44 ns
+     - the larger input pair's capacitance cost what the second lead gained
+   * - this schematic with a second lead in the second stage, through two
+       resistor halves from one tail, a third-stage pair of 16 um and
+       0.17 pF in the fourth stage (run with signoff's ngspice settings)
+     - 2.08 mV of 100
+     - 1.43 ns / 2.34 ns
+     - 0.96 ns / 1.74 ns
+     - the degenerated second stage gains half as much at DC, so its
+       loads' mismatch and the third stage's count twice as much
+   * - a lead in the fourth stage with 0.43 pF (this schematic)
+     - 1.46 mV of 100; 1.78 mV of 30 in signoff
+     - 2.05 ns / 3.56 ns; 1.96 ns / 2.93 ns in signoff
+     - 1.33 ns / 2.54 ns; 1.27 ns / 2.22 ns in signoff
+     - the step misses at three cold or slow corners, the 14.318 MHz ramp
+       at five, the 50 MHz ramp at all
 
 A stage-by-stage look at the ramps, on the fourth attempt, shows where the
 time goes (a transient on the 0.594 mV/ns ramp that times each stage's
@@ -386,24 +531,35 @@ every corner and 280 uA to 500 uA), but its folding node lagged 0.77 ns on
 the 0.594 mV/ns ramp at tt and its step delay was 4.46 ns, so it is not in
 this change. The design review holds the gap as finding 24.
 
-What is not built yet
----------------------
+On the second series the time is spread over the chain. On the attempt
+with four stages in triode and no lead, on the 0.594 mV/ns ramp at tt, the
+input matrix and first stage lagged 0.64 ns, the second, third and fourth
+stages 0.26, 0.26 and 0.25 ns each, the mirror node 0.47 ns and the
+inverters 0.33 ns, 2.21 ns in all; at ss_cold_low 3.02 ns (the same kind of
+transient, outside signoff, 2026-12-20). The lead in the fourth stage takes
+about 1.3 ns off that at tt, which is why this schematic holds the
+14.318 MHz ramp at tt and not at the cold corners.
 
-The planted fault ``half_width_input_device`` is not planted yet, because
-offset_3sigma already misses on the clean schematic, and a fault is caught
-only by a row that holds without it. A trial run with the first stage's
-``Mina`` at W 32 um moved the offset at tt to 69.7 mV, so the row will catch
-it once the clean comparator meets it. It stays in ``signoff/pending``.
+Planted fault
+-------------
+
+``tests/faults/half_width_input_device.patch`` halves the width of ``Mina``,
+one device of the first stage's pair, in the schematic (64 um to 32 um), and
+its [[fault]] entry in ``signoff/injector.toml`` expects ``spec:offset_3sigma``
+to fail. A run of ``signoff run signoff/injector.toml --only faults`` on
+2026-12-20 reported it caught, and the offset bench on the patched netlist
+gives 70.2 mV at tt with signoff's ngspice settings. The comparator's layout
+script will carry the same change when the layout is drawn.
 
 Cost
 ----
 
-``make`` runs the offset bench 31 times (about 8 s each) and the delay bench
-at eight corners (about 95 s each), about 17 CPU minutes in all. In
-``make test``, ``tests/comparator.tcl`` takes about 10 s and
-``tests/loop_comparator.tcl`` about 36 CPU minutes (four 50 MHz cases of
-about six minutes and four 14.318 MHz cases of about three, in a local run
-of ``make test`` on 2026-12-20). The loop cases at ss_cold_low are left to
-``make loop-comparator`` to keep CI within an hour on two cores. A run of
-``.ci/run`` held to two cores (``taskset -c 0,1``) on a fresh clone took
-46 minutes on 2026-12-20.
+In ``make``, the injector's signoff run (the offset bench 31 times and the
+delay bench at eight corners, then the same again on a clean copy and the
+offset samples on the planted fault) took 15.7 CPU minutes, 2 minutes 20 s
+on eight cores, on 2026-12-20. In ``make test``, ``tests/comparator.tcl``
+takes about one CPU minute and ``tests/loop_comparator.tcl`` about 40 CPU
+minutes (four 50 MHz cases of about seven minutes and four 14.318 MHz cases
+of about three, in a local run on 2026-12-20). The loop
+cases at ss_cold_low are left to ``make loop-comparator`` to keep CI within
+an hour on two cores; that design run took 143 CPU minutes.

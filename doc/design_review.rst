@@ -427,7 +427,7 @@ and 0.6 ns or through 15 ohm, a quench residual of 0.8 V or a 0.3 ns quench,
 restarts from a running crystal, and a 5 ps time step (0.305 % against
 0.31 %). With the fixed comparator 0.75 ns gave 0.375 % and 1 ns 0.485 %.
 
-Two more were found while the first comparator schematic was designed and
+Four more were found while the comparator schematics were designed and
 run in the loop (the comparator guide), and are numbered on:
 
 .. list-table::
@@ -448,10 +448,17 @@ run in the loop (the comparator guide), and are numbered on:
        a slow ramp at tt, and about 1.6 times that at ss_cold_low. At tt the
        loop then misses growth of 40 % or period error of 0.5 % in 7 of its
        8 test cases.
-     - Open. Try a first stage whose output does not carry the 64 um pair's
-       drain (a folded cascode was sketched and still lagged 0.77 ns at its
-       folding node), and choose again in the loop between a faster
-       comparator and a lead in the control that anticipates its lag.
+     - Open, narrowed. The second schematic (finding 27) meets the
+       14.318 MHz ramp at tt, ff_hot_high and tt_hot_res_high (0.78, 0.35
+       and 0.86 ns) with a lead in its fourth stage, but gives 2.02 ns at
+       sf_cold_low, and the 50 MHz ramp stays between 0.94 ns and 2.46 ns.
+       A lead in the second stage gave 0.87 ns to 0.96 ns on the 50 MHz
+       ramp at tt outside signoff, and raised the offset sigma by 1.2 mV to
+       1.4 mV in quadrature, because the degenerated stage gains half as
+       much at DC. What is left:
+       a lead whose resistor and capacitor track the stages' lag over the
+       corners, which the n-channel resistor at VDD does not (it leads most
+       at ff_hot_high and least at sf_cold_low).
      - ``tests/loop_comparator.tcl``, whose misses are listed
    * - 25
      - Major
@@ -459,7 +466,48 @@ run in the loop (the comparator guide), and are numbered on:
        cases (14.318 MHz with 0.1 mV and 1 mV at both ends, and 50 MHz at
        the slow end with 0.1 mV): PH stops toggling before the first
        microsecond ends. With 3 mV the same crystals run.
-     - Open. The cause is not found. The comparator's own offset at
-       ff_hot_high (+1.77 mV) and the arming, which waits for the detection
-       to be seen low after each flip, are the first suspects.
+     - Open. The cause is not found. The second schematic stalls in the
+       same five cases, with an own offset of -0.08 mV at ff_hot_high and
+       delays of 0.35 ns to 1.00 ns on the slow ramps there, so neither the
+       first schematic's offset (+1.77 mV) nor the comparator's lag is the
+       cause. The arming, which waits for the detection to be seen low
+       after each flip, is the next suspect.
      - ``make loop-comparator``
+   * - 26
+     - Major
+     - The first schematic's current-source loads set both its offset and
+       its speed. Their current mismatch reached the input divided only by
+       the pair's gain, so loads of 160 / 1 um were needed for 2.23 mV of
+       sigma, and their gates, driven by a common-mode loop, recovered
+       slowly from a step (4.99 ns at sf_cold_low, of which the first stage
+       took 3.3 ns).
+     - Fixed in the second schematic. The loads are p-channel devices in
+       triode with their gates at VSS, a resistance whose mismatch is the
+       threshold mismatch divided by an overdrive of about 0.7 V, and a
+       replica of one load, held at the reference by an amplifier that sets
+       every tail, keeps the drains near VDD - 0.21 V. Offset sigma
+       1.78 mV and step delay 3.42 ns at sf_cold_low in signoff. The loads
+       are not the current sources that the comparator issue named, and
+       ``headroom_mv`` now reads the pair and its tail only. Tails that
+       follow the loads' resistance carry less current at the cold slow
+       corners, which is where the step still misses 2.5 ns.
+     - ``benches/offset.sp``, ``benches/delay.sp``; the comparator guide
+       (Attempts)
+   * - 27
+     - Major
+     - Each stage of the comparator adds its lag on a ramp, and a faster
+       chain costs offset: every change that cut the lag (smaller loads,
+       smaller second-stage devices, lower gain per stage) raised the
+       offset sigma, and the reverse (comparator guide, Attempts).
+     - Partly fixed. The fourth stage has split tails joined by an
+       n-channel resistor, with a capacitor from each source to VDD. Its
+       zero cancels part of the chain's lag on a ramp without changing the
+       trip point. Outside signoff the 14.318 MHz ramp at tt took 2.13 ns
+       without it (with a second-stage pair of 16 um) and 0.80 ns with it
+       (and a pair of 32 um), and its offset cost is divided by the first
+       three stages' gain. Larger capacitors made the delay negative at
+       ff_hot_high (-0.41 ns with 0.6 pF), which signoff rejects and which
+       would move decisions ahead of the crossing, so the capacitor is set
+       by ff_hot_high and the cold corners keep most of their lag.
+     - ``benches/delay.sp``; the comparator guide (Attempts)
+

@@ -1,4 +1,4 @@
-# Comparator schematic writer and delay bench tests
+# Comparator schematic writer, delay bench and offset bench tests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests lib figures.tcl]
@@ -78,4 +78,90 @@ if {[catch {figure $output delay_ns} value]} {
     puts "pass delay_still: no delay printed"
 } else {
     puts "fail delay_still: printed $value ns"
+}
+
+# Run the offset bench on the stand-in with a planted trip and drain
+# voltages, at tt with signoff's ngspice settings, and return the output
+proc offset_run {name trip still vda vdb vdt} {
+    global root folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $channel
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel "* $name"
+    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    puts $channel ".temp 27"
+    puts $channel ".param vdd=1.2 case_trip=$trip case_still=$still case_vda=$vda case_vdb=$vdb case_vdt=$vdt"
+    puts $channel ".include [file join $root tests cases comparator_offset.sp]"
+    puts $channel ".include [file join $root benches offset.sp]"
+    puts $channel ".end"
+    close $channel
+    catch {exec sh -c "cd '$folder' && exec ngspice -b '$name.sp'" 2>@1} output
+    return $output
+}
+
+# Expect the planted trip as the offset, within 5 uV
+proc expect_offset {name trip_mv} {
+    puts "  running $name"
+    set output [offset_run $name ${trip_mv}m 0 0.4 0.4 0.4]
+    if {[catch {figure $output offset_mv} value]} {
+        puts "fail $name: $value"
+    } elseif {abs($value - $trip_mv) > 0.005} {
+        puts "fail $name: $value mV, planted $trip_mv mV"
+    } else {
+        puts "pass $name: $value mV for $trip_mv mV"
+    }
+}
+expect_offset offset_positive 2.345
+expect_offset offset_negative -3.21
+
+# A comparator that never switches must give no offset
+puts "  running offset_still"
+set output [offset_run offset_still 1m 1 0.4 0.4 0.4]
+if {[catch {figure $output offset_mv} value]} {
+    puts "pass offset_still: no offset printed"
+} else {
+    puts "fail offset_still: printed $value mV"
+}
+
+# The headroom is the least of the three margins, whichever device holds it:
+# the least at the pair's first device, at the tail, at the pair's second
+# device, and the same raised by 50 mV
+set headroom {}
+foreach {name drains} {
+    headroom_first_least {0.30 0.40 0.50}
+    headroom_tail_least {0.50 0.40 0.30}
+    headroom_second_least {0.40 0.30 0.50}
+    headroom_raised {0.35 0.40 0.50}
+} {
+    puts "  running $name"
+    set output [offset_run $name 0 0 {*}$drains]
+    if {[catch {figure $output headroom_mv} value]} {
+        puts "fail $name: $value"
+    } else {
+        dict set headroom $name $value
+    }
+}
+if {[dict size $headroom] == 4} {
+    set least [dict get $headroom headroom_first_least]
+    foreach name {headroom_tail_least headroom_second_least} {
+        set value [dict get $headroom $name]
+        if {abs($value - $least) > 1} {
+            puts "fail $name: $value mV, against $least mV with the least at the first device"
+        } else {
+            puts "pass $name: $value mV, as with the least at the first device"
+        }
+    }
+    set raised [dict get $headroom headroom_raised]
+    if {abs($raised - $least - 50) > 2} {
+        puts "fail headroom_raised: $raised mV, expected 50 mV above $least mV"
+    } else {
+        puts "pass headroom_raised: $raised mV, 50 mV above $least mV"
+    }
+    if {$least <= 0 || $least >= 300} {
+        puts "fail headroom_range: $least mV, expected between 0 and the least drain's 300 mV"
+    } else {
+        puts "pass headroom_range: $least mV"
+    }
 }

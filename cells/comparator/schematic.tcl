@@ -69,66 +69,63 @@ set columns {
         Mmxb   p 40 0.35 4  minus tb xb vdd
         Mmofs  p 40 0.35 4  minus ofsb vdd vdd
     }
-    {bias and common-mode reference} {
+    {bias and reference} {
         Mbias  n 2 1 1      ibias ibias vss vss
-        Mtail1 n 40 1 20    tail1 ibias vss vss
-        Mtail2 n 20 1 10    tail2 ibias vss vss
-        Mtail3 n 10 1 5     tail3 ibias vss vss
-        Mtailc1 n 10 1 1    tailc1 ibias vss vss
-        Mtailc2 n 10 1 1    tailc2 ibias vss vss
-        Mrtail n 1.25 1 1   replica ibias vss vss
+        Mtailb n 2 1 1      tbo ibias vss vss
+        Mba    n 8 1 2      ba rr tbo vss
+        Mbb    n 8 1 2      nbias vref tbo vss
+        Mbpa   p 8 0.35 2   ba ba vdd vdd
+        Mbpb   p 8 0.35 2   nbias ba vdd vdd
+        Mrl    p 0.84 0.35 1 rr vss vdd vdd
+        Mrtail n 4 1 1      rr nbias vss vss
+        Mrtrep n 1.25 1 1   replica ibias vss vss
         Mrep   n 4 2 1      vdd vdd replica vss
         Mref1  p 0.42 2 1   vref vref vdd vdd
         Mref2  p 0.42 2 1   vmid vmid vref vref
         Mref3  p 0.42 2 1   replica replica vmid vmid
     }
     {first stage} {
+        Mtail1 n 40 1 20    tail1 nbias vss vss
         Mina   n 64 2 16    d1 plus tail1 vss
         Minb   n 64 2 16    d2 minus tail1 vss
-        Mloada p 160 1 32 d1 cmfb1 vdd vdd
-        Mloadb p 160 1 32 d2 cmfb1 vdd vdd
-        Msensa p 4 0.35 1   d1 vss cm1 vdd
-        Msensb p 4 0.35 1   d2 vss cm1 vdd
-        Mcma   n 20 0.5 4   vdd cm1 tailc1 vss
-        Mcmb   n 20 0.5 4   cmfb1 vref tailc1 vss
-        Mcmd   p 40 1 8  cmfb1 cmfb1 vdd vdd
+        Mloada p 4.2 0.35 1 d1 vss vdd vdd
+        Mloadb p 4.2 0.35 1 d2 vss vdd vdd
     }
     {second stage} {
-        M2a    n 16 0.35 4  e1 d2 tail2 vss
-        M2b    n 16 0.35 4  e2 d1 tail2 vss
-        M2loada p 20 0.35 4 e1 cmfb2 vdd vdd
-        M2loadb p 20 0.35 4 e2 cmfb2 vdd vdd
-        M2sensa p 2 0.35 1   e1 vss cm2 vdd
-        M2sensb p 2 0.35 1   e2 vss cm2 vdd
-        M2cma  n 20 0.5 4   vdd cm2 tailc2 vss
-        M2cmb  n 20 0.5 4   cmfb2 vref tailc2 vss
-        M2cmd  p 10 0.35 1  cmfb2 cmfb2 vdd vdd
+        Mtail2 n 20 1 10    tail2 nbias vss vss
+        M2a    n 32 0.35 8  e1 d2 tail2 vss
+        M2b    n 32 0.35 8  e2 d1 tail2 vss
+        M2loada p 2.1 0.35 1 e1 vss vdd vdd
+        M2loadb p 2.1 0.35 1 e2 vss vdd vdd
     }
-    {third stage and gain chain} {
-        M3a    n 8 0.35 2   o1 e1 tail3 vss
-        M3b    n 8 0.35 2   o2 e2 tail3 vss
-        M3mira p 4 0.35 1   o1 o1 vdd vdd
-        M3mirb p 4 0.35 1   o2 o1 vdd vdd
-        M3shp  p 0.84 0.35 1 o2 o2 vdd vdd
-        M3shn  n 0.42 0.35 1 o2 o2 vss vss
+    {third stage} {
+        Mtail3 n 10 1 5     tail3 nbias vss vss
+        M3a    n 8 0.35 2   f1 e2 tail3 vss
+        M3b    n 8 0.35 2   f2 e1 tail3 vss
+        M3loada p 1.05 0.35 1 f1 vss vdd vdd
+        M3loadb p 1.05 0.35 1 f2 vss vdd vdd
+    }
+    {fourth stage and its lead} {
+        Mtail4a n 5 1 1     s4a nbias vss vss
+        Mtail4b n 5 1 1     s4b nbias vss vss
+        M4a    n 4 0.35 1   h1 f2 s4a vss
+        M4b    n 4 0.35 1   h2 f1 s4b vss
+        M4loada p 1.05 0.35 1 h1 vss vdd vdd
+        M4loadb p 1.05 0.35 1 h2 vss vdd vdd
+        Mrs4   n 1 1 1      s4a vdd s4b vss
+        Mcs4a  n 50 1 5     s4a vdd s4a vss
+        Mcs4b  n 50 1 5     s4b vdd s4b vss
+    }
+    {output stage} {
+        Mtail5 n 6 1 3      tail5 nbias vss vss
+        M5a    n 4 0.35 1   o1 h2 tail5 vss
+        M5b    n 4 0.35 1   o2 h1 tail5 vss
+        M5mira p 2 0.35 1   o1 o1 vdd vdd
+        M5mirb p 2 0.35 1   o2 o1 vdd vdd
         Mg1p   p 2 0.35 1   g1 o2 vdd vdd
         Mg1n   n 1 0.35 1   g1 o2 vss vss
-        Mg1shp p 0.84 0.35 1 g1 g1 vdd vdd
-        Mg1shn n 0.42 0.35 1 g1 g1 vss vss
-        Mg2p   p 2 0.35 1   g2 g1 vdd vdd
-        Mg2n   n 1 0.35 1   g2 g1 vss vss
-        Mg2shp p 0.84 0.35 1 g2 g2 vdd vdd
-        Mg2shn n 0.42 0.35 1 g2 g2 vss vss
-        Mg3p   p 2 0.35 1   g3 g2 vdd vdd
-        Mg3n   n 1 0.35 1   g3 g2 vss vss
-        Mg3shp p 0.84 0.35 1 g3 g3 vdd vdd
-        Mg3shn n 0.42 0.35 1 g3 g3 vss vss
-        Mg4p   p 2 0.35 1   g4 g3 vdd vdd
-        Mg4n   n 1 0.35 1   g4 g3 vss vss
-        Mg4shp p 0.84 0.35 1 g4 g4 vdd vdd
-        Mg4shn n 0.42 0.35 1 g4 g4 vss vss
-        Moutp  p 4 0.35 1   cmp g4 vdd vdd
-        Moutn  n 2 0.35 1   cmp g4 vss vss
+        Moutp  p 4 0.35 1   cmp g1 vdd vdd
+        Moutn  n 2 0.35 1   cmp g1 vss vss
     }
 }
 
@@ -160,7 +157,7 @@ proc terminal {x y dx dy net} {
 # sheet
 set label 0
 set sheet "v \{xschem version=3.4.7 file_version=1.2\n\}\nG \{\}\nK \{\}\nV \{\}\nS \{\}\nE \{\}\n"
-append sheet "T \{Comparator: input matrix, three differential stages and a gain chain. Written by schematic.tcl.\} 0 -200 0 0 0.5 0.5 \{\}\n"
+append sheet "T \{Comparator: input matrix, four resistively loaded differential stages, the fourth with a lead, a mirror stage and two inverters. Written by schematic.tcl.\} 0 -200 0 0 0.5 0.5 \{\}\n"
 
 # ports
 set y 0
