@@ -562,4 +562,7 @@ takes about one CPU minute and ``tests/loop_comparator.tcl`` about 40 CPU
 minutes (four 50 MHz cases of about seven minutes and four 14.318 MHz cases
 of about three, in a local run on 2026-12-20). The loop
 cases at ss_cold_low are left to ``make loop-comparator`` to keep CI within
-an hour on two cores; that design run took 143 CPU minutes.
+an hour on two cores; that design run took 143 CPU minutes. A run of
+``.ci/run`` held to two cores (``taskset -c 0,1``) on a fresh clone of this
+change took 47 minutes (2843 s) on 2026-12-20, with the 8 loop cases at
+about five to six minutes each at 50 MHz and two and a half at 14.318 MHz.

@@ -470,8 +470,14 @@ run in the loop (the comparator guide), and are numbered on:
        same five cases, with an own offset of -0.08 mV at ff_hot_high and
        delays of 0.35 ns to 1.00 ns on the slow ramps there, so neither the
        first schematic's offset (+1.77 mV) nor the comparator's lag is the
-       cause. The arming, which waits for the detection to be seen low
-       after each flip, is the next suspect.
+       cause. A rerun of the 14.318 MHz fast end with 0.1 mV at
+       ff_hot_high that wrote its waveforms (2026-12-20) shows CMP high
+       during OFS, SWAP left low, CMP falling 1.8 ns after EN rises and
+       staying low until EN falls, so PH never toggles: the comparator
+       never sees the on-side node come back up to its threshold. The
+       arming, which waits for the detection to be seen low after each
+       flip, and the supply network's drop under the comparator's current
+       (about 0.6 mA at ff_hot_high) are the next suspects.
      - ``make loop-comparator``
    * - 26
      - Major
