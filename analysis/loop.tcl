@@ -98,12 +98,10 @@ proc loop::write_comparator_deck {folder name corner parameters} {
     }
     lassign [dict get $device_corners $corner] section temperature
     file mkdir $folder
-    # ngspice start-up settings as signoff sets them: the kit's models are
-    # read in HSPICE compatibility mode, which moves the comparator's delay
-    # by up to 0.6 ns at the cold corners against the default mode
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $channel
+    # ngspice start-up settings as signoff sets them; without the kit's
+    # compatibility mode the comparator's delay moves by up to 0.6 ns at the
+    # cold corners
+    file copy -force [file join $loop::root benches lib spiceinit] [file join $folder .spiceinit]
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel "* $name at $corner"

@@ -6,9 +6,7 @@ set folder [file join $root build tests benches]
 file mkdir $folder
 
 # ngspice start-up settings as signoff sets them
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-close $channel
+file copy -force [file join $root benches lib spiceinit] [file join $folder .spiceinit]
 
 # Read a whole file
 proc slurp {path} {

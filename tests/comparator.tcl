@@ -84,9 +84,7 @@ if {[catch {figure $output delay_ns} value]} {
 # voltages, at tt with signoff's ngspice settings, and return the output
 proc offset_run {name trip still vda vdb vdt} {
     global root folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $channel
+    file copy -force [file join $root benches lib spiceinit] [file join $folder .spiceinit]
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
     puts $channel "* $name"
