@@ -35,20 +35,25 @@ if {[catch {exec tclsh [file join $root cells comparator schematic.tcl] $folder 
     puts "fail schematic_refuses_arguments: the writer took two folders"
 }
 
-# Run the delay bench on the stand-in with its edge delays, and return the
-# output and the exit status
-proc delay_run {name first second edges still} {
-    global root folder
-    set deck [file join $folder $name.sp]
-    set channel [open $deck w]
-    puts $channel "* $name"
-    puts $channel ".param vdd=1.2 case_first=$first case_second=$second case_edges=$edges case_still=$still"
-    puts $channel ".include [file join $root tests cases comparator_skewed.sp]"
-    puts $channel ".include [file join $root benches delay.sp]"
-    puts $channel ".end"
+# Write a deck of the given lines under a title, run it in the test folder,
+# and return the output and the exit status
+proc run_deck {name lines} {
+    global folder
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel [join [list "* $name" {*}$lines .end] \n]
     close $channel
     set status [catch {exec sh -c "cd '$folder' && exec ngspice -b '$name.sp'" 2>@1} output]
     return [list $output $status]
+}
+
+# Run the delay bench on the stand-in with its edge delays, and return the
+# output and the exit status
+proc delay_run {name first second edges still} {
+    global root
+    return [run_deck $name [list \
+        ".param vdd=1.2 case_first=$first case_second=$second case_edges=$edges case_still=$still" \
+        ".include [file join $root tests cases comparator_skewed.sp]" \
+        ".include [file join $root benches delay.sp]"]]
 }
 
 # Expect every delay of the bench at the worse edge's delay
@@ -85,18 +90,12 @@ if {[catch {figure $output delay_ns} value]} {
 proc offset_run {name trip still vda vdb vdt} {
     global root folder
     file copy -force [file join $root benches lib spiceinit] [file join $folder .spiceinit]
-    set deck [file join $folder $name.sp]
-    set channel [open $deck w]
-    puts $channel "* $name"
-    puts $channel ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
-    puts $channel ".temp 27"
-    puts $channel ".param vdd=1.2 case_trip=$trip case_still=$still case_vda=$vda case_vdb=$vdb case_vdt=$vdt"
-    puts $channel ".include [file join $root tests cases comparator_offset.sp]"
-    puts $channel ".include [file join $root benches offset.sp]"
-    puts $channel ".end"
-    close $channel
-    catch {exec sh -c "cd '$folder' && exec ngspice -b '$name.sp'" 2>@1} output
-    return $output
+    return [lindex [run_deck $name [list \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".temp 27" \
+        ".param vdd=1.2 case_trip=$trip case_still=$still case_vda=$vda case_vdb=$vdb case_vdt=$vdt" \
+        ".include [file join $root tests cases comparator_offset.sp]" \
+        ".include [file join $root benches offset.sp]"]] 0]
 }
 
 # Expect the planted trip as the offset, within 5 uV
