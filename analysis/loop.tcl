@@ -1,6 +1,6 @@
 # Behavioural loop runs
 
-source [file join [file dirname [info script]] .. tests lib figures.tcl]
+source [file join [file dirname [info script]] figures.tcl]
 
 namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -8,7 +8,7 @@ namespace eval loop {
     variable comparator_model [file join $root benches model loop_comparator.sp]
 
     # device corners of the transistor comparator: kit section and temperature
-    variable device_corners {tt {tt 27} ss_cold_low {ss -40} ff_hot_high {ff 85}}
+    variable device_corners {tt {tt 27} ss_cold_low {ss -40} ff_hot_high {ff 85} tt_hot_res_high {tt 85}}
 
     # Ends of the sense array's spread. The raw array spreads as its unit does
     # over the CI corners, and the tracked array as the reference resistor

@@ -36,11 +36,11 @@ proc write_cases {folder cases} {
     return $paths
 }
 
-# Design run over the three device corners, when run as a script
+# Design run over four device corners, when run as a script
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set folder [file join $loop::root build loop_comparator]
     file delete -force $folder
-    set cases [comparator_cases {tt ss_cold_low ff_hot_high} {0.1 1 3}]
+    set cases [comparator_cases {ff_hot_high tt_hot_res_high tt ss_cold_low} {0.1 1 3}]
     set paths [write_cases $folder $cases]
     set results {}
     proc record {path output status seconds} {

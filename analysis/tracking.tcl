@@ -1,6 +1,6 @@
 # Tracking array
 
-source [file join [file dirname [info script]] .. tests lib figures.tcl]
+source [file join [file dirname [info script]] figures.tcl]
 source [file join [file dirname [info script]] lib.tcl]
 
 namespace eval tracking {

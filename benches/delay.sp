@@ -56,6 +56,11 @@ Ccmp cmp 0 2f
 set num_threads=1
 let half = supply/2
 
+* supply current with both inputs at VDD, IBIAS included
+dc vstimulus 0 0 1m
+let supply_ua = -1e6*i(vsupply)
+print supply_ua
+
 * find the trip point: a coarse sweep, then two finer ones around the last
 * crossing, which end in 1 uV steps
 dc vstimulus -30m 30m 1m

@@ -10,7 +10,8 @@ Vka ka 0 {vdd}
 Vkb kb 0 {vdd}
 Vxb xb 0 0
 Vinput input 0 0
-Bxa xa 0 V = v(ka) + v(input)
+Bxa drive 0 V = v(ka) + v(input)
+Rsense drive xa 1m
 
 xdut xa xb ka kb ph ofs swap ibias cmp vdd 0 comparator
 Ccmp cmp 0 2f
@@ -52,4 +53,34 @@ foreach margin margin_inb margin_tail
 end
 let headroom_mv = 1000*headroom
 print headroom_mv
+
+* Leak from the sensed node. XA is fed from its Kelvin VDD through the
+* largest sense resistance of the loop, the 14.318 MHz start code (833 ohm)
+* at the slow end of the tracked spread (x1.175), with XB at VSS. The figure
+* is the largest drop across it over both PH states and both SWAP states.
+alter vinput dc = 0
+alter rsense = 979
+op
+let drop = v(drive) - v(xa)
+set drop_ph_high = "$&drop"
+alter vswap dc = $&supply
+op
+let drop = v(drive) - v(xa)
+set drop_ph_high_swap = "$&drop"
+alter vph dc = 0
+op
+let drop = v(drive) - v(xa)
+set drop_ph_low_swap = "$&drop"
+alter vswap dc = 0
+op
+let drop = v(drive) - v(xa)
+set drop_ph_low = "$&drop"
+let leak = abs($drop_ph_high)
+foreach value $drop_ph_high_swap $drop_ph_low_swap $drop_ph_low
+  if abs($value) gt leak
+    let leak = abs($value)
+  end
+end
+let leak_mv = 1000*leak
+print leak_mv
 .endc

@@ -13,8 +13,9 @@ state of the repository today. It contains the primitive set, the hand
 analysis, the XSPICE control and a behavioural loop, but none of the
 injector's circuits, so the rows name what covers each case now and what will
 cover it once the part exists. The later sections hold the review of the
-loop tolerance, which changed the plan, and the review of the loop
-architecture that the behavioural loop then chose.
+loop tolerance, which changed the plan, the review of the loop architecture
+that the behavioural loop then chose, and the plan's third review, which
+found the comparator's leak from the sensed node.
 
 Findings
 --------
@@ -466,18 +467,14 @@ run in the loop (the comparator guide), and are numbered on:
        cases (14.318 MHz with 0.1 mV and 1 mV at both ends, and 50 MHz at
        the slow end with 0.1 mV): PH stops toggling before the first
        microsecond ends. With 3 mV the same crystals run.
-     - Open. The cause is not found. The second schematic stalls in the
-       same five cases, with an own offset of -0.08 mV at ff_hot_high and
-       delays of 0.35 ns to 1.00 ns on the slow ramps there, so neither the
-       first schematic's offset (+1.77 mV) nor the comparator's lag is the
-       cause. A rerun of the 14.318 MHz fast end with 0.1 mV at
-       ff_hot_high that wrote its waveforms (2026-12-20) shows CMP high
-       during OFS, SWAP left low, CMP falling 1.8 ns after EN rises and
-       staying low until EN falls, so PH never toggles: the comparator
-       never sees the on-side node come back up to its threshold. The
-       arming, which waits for the detection to be seen low after each
-       flip, and the supply network's drop under the comparator's current
-       (about 0.6 mA at ff_hot_high) are the next suspects.
+     - Fixed. The cause is the input matrix's leak from the sensed node
+       (finding 28): at ff, 85 C, 1.1 V the single-switch matrix pulled the
+       selected node 3.98 mV below VDD through 979 ohm, more than the
+       kick's reversed current can undo, so the comparator never saw the
+       node come back up to its threshold. With the matrix of T-switches
+       ``leak_mv`` is 0.005 mV there, and no loop case stalls at
+       ff_hot_high or tt_hot_res_high in the design run (the comparator
+       guide, In the loop).
      - ``make loop-comparator``
    * - 26
      - Major
@@ -517,3 +514,116 @@ run in the loop (the comparator guide), and are numbered on:
        by ff_hot_high and the cold corners keep most of their lag.
      - ``benches/delay.sp``; the comparator guide (Attempts)
 
+Review at the third landing
+---------------------------
+
+The plan's third review ran the landed loop at offsets that the loop study
+had not used, put the landed comparator through operating points and its
+own delay decks at more current, and timed a start run. Its findings 28 to
+37 follow, each with what covers it here or will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 28
+     - Blocker
+     - The input matrix drew current from the sensed node. With PH high the
+       off switch from the ``+`` input to XB, which the bridge holds at VSS,
+       had the whole supply across it, and its leak flowed out of XA
+       through the sense switch: 3.35 mV below VDD through 690 ohm at ff,
+       85 C, 1.3 V. The offset-sign phase and a bench that drives XA from a
+       source cannot see it, and it caused the stalls of finding 25.
+     - Fixed. Each path to XA or XB is a T-switch whose middle node a
+       pull-up holds at VDD when it is off (the comparator guide, Input
+       matrix). ``leak_mv`` is at most 0.054 mV over the full grid (fs,
+       85 C, 1.1 V), against 8.45 mV for the single-switch matrix at fs,
+       85 C, 1.3 V.
+     - ``leak_mv`` rows in both configurations; ``leak_single_switch`` in
+       ``tests/comparator.tcl``; the loop cases at ff_hot_high and
+       tt_hot_res_high in ``make loop-comparator``
+   * - 29
+     - Blocker
+     - The gain chain has a speed floor: more current took the 50 MHz ramp
+       at ss_cold_low from 2.22 ns to about 1.3 ns and no further, against
+       0.75 ns, and the kick's ramp passed 5 ns at the cold corners.
+     - Open. The chain behind the large first pair is the next comparator
+       issue. This change narrowed the fifth stage's pair (4 um to 2 um)
+       and widened its tail (6 um to 7 um) to hold the step delay with the
+       T-switches, which also shortened every ramp delay.
+     - the ramp-delay rows, listed as misses; the loop cases
+   * - 30
+     - Major
+     - A voltage lead on the threshold cannot stand in for a time lead: its
+       advance fades as the motional current grows, and it broke other
+       cases.
+     - Not adopted. The only lead is the fourth stage's, in the signal path
+       (finding 27).
+     - the loop cases
+   * - 31
+     - Major
+     - A 50 MHz loop run with the transistor comparator takes 333 s of CPU,
+       and the CI configuration will hold 52 start runs.
+     - Open, for the injector schematic: a cost table for CI and a measured
+       limit per start run, set against a tight-tolerance reference.
+     - the injector guide's cost table, when the injector exists
+   * - 32
+     - Minor
+     - The comparator guide gave supply currents from ngspice's default
+       mode, and two analysis scripts sourced the test library's figure
+       reader.
+     - Fixed. The currents now come from signoff's ``supply_ua``, and the
+       reader is ``analysis/figures.tcl``.
+     - ``supply_ua`` rows; ``tests/figures.tcl``
+   * - 33
+     - Blocker
+     - No fixed time lead fits both ends of the corner spread: it must be at
+       least the cold corners' lag less the limit and below the smallest
+       delay at ff_hot_high.
+     - Open, for the comparator speed issue: narrow the spread behind the
+       large pair, then shift it with a lead, with a lower limit on any
+       ramp row that the lead makes negative.
+     - the ramp-delay rows at every corner
+   * - 34
+     - Major
+     - The current budget was set per supply, but the full grid judges
+       energy at every process and temperature at 1.3 V.
+     - Fixed as a row. ``supply_ua`` is held at 742 uA or less at every
+       corner of both configurations. It is at most 702.7 uA (ff, 85 C,
+       1.3 V) on the full grid, with the output between the rails at
+       fs, 85 C, 1.3 V, where a sweep of the input through the trip
+       point reaches 727.9 uA.
+     - ``supply_ua`` rows in both configurations
+   * - 35
+     - Major
+     - The leak is worst at fs, 85 C, 1.3 V, which only the full grid
+       reaches; an off T-switch of two 80 um devices still drew 0.56 uA
+       through a 16 um pull-up there.
+     - Fixed. The pull-up and the crystal-side device's length were sized
+       at fs, 85 C, 1.3 V, and ``leak_mv`` is printed at every corner of
+       both configurations.
+     - ``leak_mv`` rows in both configurations
+   * - 36
+     - Major
+     - Long devices on the matrix paths cost delay: L of 1 um on the XA and
+       XB paths took the 14.318 MHz ramp at tt from 0.78 ns to 1.03 ns.
+     - Fixed with a limit. Only the crystal-side device of each T-switch is
+       longer (L 0.45 um), because its leak flows from VDD into the grounded
+       crystal node and counts in ``supply_ua``. Every step and ramp delay
+       is at or below the single-switch matrix's at all eight CI corners.
+       The T-switches put 1.29 pF on the selected crystal node against
+       0.70 pF before, which a bench driven from a source does not see but
+       the loop does (the comparator guide, Input matrix).
+     - the delay bench; the loop cases
+   * - 37
+     - Major
+     - The CI time did not add up once the start runs are counted.
+     - Open, for the injector schematic: a CI table of 110 CPU minutes or
+       less, and the loop tests that the start benches cover leave
+       ``make test``.
+     - the injector guide's cost table, when the injector exists

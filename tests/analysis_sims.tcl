@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root analysis lib.tcl]
-source [file join $root tests lib figures.tcl]
+source [file join $root analysis figures.tcl]
 set folder [file join $root build tests analysis]
 file mkdir $folder
 set x50 [injection::crystal {name 50MHz frequency 50e6 lm 1.18e-3 cp 5e-12 ctot 7e-12}]

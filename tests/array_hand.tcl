@@ -6,7 +6,7 @@
 # but not by a factor of 2.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tests lib figures.tcl]
+source [file join $root analysis figures.tcl]
 set folder [file join $root build tests array_hand]
 file mkdir $folder
 cd $folder

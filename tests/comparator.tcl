@@ -1,7 +1,7 @@
 # Comparator schematic writer, delay bench and offset bench tests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tests lib figures.tcl]
+source [file join $root analysis figures.tcl]
 set folder [file join $root build tests comparator]
 file delete -force $folder
 file mkdir $folder
@@ -48,10 +48,10 @@ proc run_deck {name lines} {
 
 # Run the delay bench on the stand-in with its edge delays, and return the
 # output and the exit status
-proc delay_run {name first second edges still} {
+proc delay_run {name first second edges still {draw 100u}} {
     global root
     return [run_deck $name [list \
-        ".param vdd=1.2 case_first=$first case_second=$second case_edges=$edges case_still=$still" \
+        ".param vdd=1.2 case_first=$first case_second=$second case_edges=$edges case_still=$still case_draw=$draw" \
         ".include [file join $root tests cases comparator_skewed.sp]" \
         ".include [file join $root benches delay.sp]"]]
 }
@@ -76,6 +76,19 @@ expect_delays delay_rise_worse 1n 2n 1 2.0
 expect_delays delay_fall_worse 1n 2n 0 2.0
 expect_delays delay_close_edges 1n 1.2n 1 1.2
 
+# The supply current is the planted draw and the 10 uA of IBIAS, in uA
+foreach {name draw expected} {supply_small 123.4u 133.4 supply_large 687.6u 697.6} {
+    puts "  running $name"
+    lassign [delay_run $name 1n 2n 1 0 $draw] output status
+    if {[catch {figure $output supply_ua} value]} {
+        puts "fail $name: $value"
+    } elseif {abs($value - $expected) > 0.01} {
+        puts "fail $name: $value uA, expected $expected uA"
+    } else {
+        puts "pass $name: $value uA"
+    }
+}
+
 # A comparator that never switches must give no delay
 puts "  running delay_still"
 lassign [delay_run delay_still 1n 2n 1 1] output status
@@ -85,15 +98,19 @@ if {[catch {figure $output delay_ns} value]} {
     puts "fail delay_still: printed $value ns"
 }
 
-# Run the offset bench on the stand-in with a planted trip and drain
-# voltages, at tt with signoff's ngspice settings, and return the output
-proc offset_run {name trip still vda vdb vdt} {
+# Run the offset bench on the stand-in with a planted trip, drain voltages
+# and leaks from XA (PH high, SWAP low first, then both high, then PH low
+# with SWAP high, then both low), at tt with signoff's ngspice settings, and
+# return the output
+proc offset_run {name trip still vda vdb vdt {leaks {0 0 0 0}}} {
     global root folder
     file copy -force [file join $root benches lib spiceinit] [file join $folder .spiceinit]
+    lassign $leaks hl hh lh ll
     return [lindex [run_deck $name [list \
         ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
         ".temp 27" \
         ".param vdd=1.2 case_trip=$trip case_still=$still case_vda=$vda case_vdb=$vdb case_vdt=$vdt" \
+        ".param case_leak_hl=$hl case_leak_hh=$hh case_leak_lh=$lh case_leak_ll=$ll" \
         ".include [file join $root tests cases comparator_offset.sp]" \
         ".include [file join $root benches offset.sp]"]] 0]
 }
@@ -160,5 +177,59 @@ if {[dict size $headroom] == 4} {
         puts "fail headroom_range: $least mV, expected between 0 and the least drain's 300 mV"
     } else {
         puts "pass headroom_range: $least mV"
+    }
+}
+
+# The leak is the largest drop across 979 ohm over the four states, whichever
+# state holds it, and a current into XA counts as much as one out of it
+set sense_ohm 979
+foreach {name leaks expected} {
+    leak_ph_high_worst {50n 20n 10n 30n} 50n
+    leak_both_high_worst {20n 50n 30n 10n} 50n
+    leak_swap_only_worst {10n 30n 50n 20n} 50n
+    leak_both_low_worst {30n 10n 20n 50n} 50n
+    leak_into_node {20n 10n -60n 30n} 60n
+    leak_near_limit {103n 0 0 0} 103n
+} {
+    puts "  running $name"
+    set output [offset_run $name 0 0 0.4 0.4 0.4 $leaks]
+    set planted [expr {1000 * $sense_ohm * [string map {n e-9} $expected]}]
+    if {[catch {figure $output leak_mv} value]} {
+        puts "fail $name: $value"
+    } elseif {abs($value - $planted) > 0.0005} {
+        puts "fail $name: $value mV, planted [format %.4f $planted] mV"
+    } else {
+        puts "pass $name: $value mV for [format %.4f $planted] mV"
+    }
+}
+
+# Compare the leak of the single-switch matrix at ff, 85 C, 1.3 V with a hand
+# figure: the off 40 um switch from the + input to XB leaks with the whole
+# supply across it, and that current flows through the sense resistance
+puts "  running leak_single_switch"
+file copy -force [file join $root benches lib spiceinit] [file join $folder .spiceinit]
+set corner [list ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ff" ".temp 85" ".param vdd=1.3"]
+lassign [run_deck leak_single_switch [list {*}$corner \
+    ".include [file join $root tests cases comparator_single_switch.sp]" \
+    ".include [file join $root benches offset.sp]"]] output
+lassign [run_deck leak_off_switch [list {*}$corner \
+    "Vsupply vdd 0 {vdd}" \
+    "Vdrain drain 0 0" \
+    "XMoff vdd vdd drain vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725" \
+    ".control" "op" "let off_ua = 1e6*i(vdrain)" "print off_ua" ".endc"]] device
+if {[catch {figure $output leak_mv} value] || [catch {figure $device off_ua} off_ua]} {
+    puts "fail leak_single_switch: no figure ([string range $value 0 200])"
+} else {
+    set hand [expr {$off_ua * $sense_ohm / 1000.0}]
+    set ratio [expr {$value / $hand}]
+    if {$ratio < 0.7 || $ratio > 1.1} {
+        puts "fail leak_single_switch: $value mV against [format %.3f $hand] mV by hand ($off_ua uA through $sense_ohm ohm)"
+    } else {
+        puts "pass leak_single_switch: $value mV against [format %.3f $hand] mV by hand ($off_ua uA through $sense_ohm ohm)"
+    }
+    if {$value > 0.1} {
+        puts "pass leak_single_switch_caught: $value mV, past the 0.1 mV row"
+    } else {
+        puts "fail leak_single_switch_caught: $value mV, inside the 0.1 mV row"
     }
 }

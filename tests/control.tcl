@@ -1,7 +1,7 @@
 # Injector control tests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tests lib figures.tcl]
+source [file join $root analysis figures.tcl]
 set folder [file join $root build tests control]
 file mkdir $folder
 

@@ -1,6 +1,6 @@
 # Figure reader tests
 
-source [file join [file dirname [info script]] lib figures.tcl]
+source [file join [file dirname [info script]] .. analysis figures.tcl]
 
 # Expect a reading
 proc reads {name text figure_name expected} {

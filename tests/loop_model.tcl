@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root analysis lib.tcl]
-source [file join $root tests lib figures.tcl]
+source [file join $root analysis figures.tcl]
 source [file join $root tests lib expect.tcl]
 set folder [file join $root build tests loop_model]
 file mkdir $folder

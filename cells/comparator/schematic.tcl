@@ -57,16 +57,60 @@ set columns {
         Mtbnb  n 3 0.35 1   tb1 ofsb tb2 vss
         Mtbnc  n 3 0.35 1   tb2 swap vss vss
     }
+    {select buffers} {
+        Misap  p 4 0.35 1   sa_i sa vdd vdd
+        Misan  n 2 0.35 1   sa_i sa vss vss
+        Mgsap  p 16 0.35 2  sa_g sa_i vdd vdd
+        Mgsan  n 8 0.35 1   sa_g sa_i vss vss
+        Musapa p 4 0.35 1   sa_u sa vdd vdd
+        Musapb p 4 0.35 1   sa_u sa_g vdd vdd
+        Musana n 4 0.35 1   sa_u sa sa_n vss
+        Musanb n 4 0.35 1   sa_n sa_g vss vss
+        Misbp  p 4 0.35 1   sb_i sb vdd vdd
+        Misbn  n 2 0.35 1   sb_i sb vss vss
+        Mgsbp  p 16 0.35 2  sb_g sb_i vdd vdd
+        Mgsbn  n 8 0.35 1   sb_g sb_i vss vss
+        Musbpa p 4 0.35 1   sb_u sb vdd vdd
+        Musbpb p 4 0.35 1   sb_u sb_g vdd vdd
+        Musbna n 4 0.35 1   sb_u sb sb_n vss
+        Musbnb n 4 0.35 1   sb_n sb_g vss vss
+    }
+    {swapped select buffers} {
+        Mitap  p 4 0.35 1   ta_i ta vdd vdd
+        Mitan  n 2 0.35 1   ta_i ta vss vss
+        Mgtap  p 16 0.35 2  ta_g ta_i vdd vdd
+        Mgtan  n 8 0.35 1   ta_g ta_i vss vss
+        Mutapa p 4 0.35 1   ta_u ta vdd vdd
+        Mutapb p 4 0.35 1   ta_u ta_g vdd vdd
+        Mutana n 4 0.35 1   ta_u ta ta_n vss
+        Mutanb n 4 0.35 1   ta_n ta_g vss vss
+        Mitbp  p 4 0.35 1   tb_i tb vdd vdd
+        Mitbn  n 2 0.35 1   tb_i tb vss vss
+        Mgtbp  p 16 0.35 2  tb_g tb_i vdd vdd
+        Mgtbn  n 8 0.35 1   tb_g tb_i vss vss
+        Mutbpa p 4 0.35 1   tb_u tb vdd vdd
+        Mutbpb p 4 0.35 1   tb_u tb_g vdd vdd
+        Mutbna n 4 0.35 1   tb_u tb tb_n vss
+        Mutbnb n 4 0.35 1   tb_n tb_g vss vss
+    }
     {input matrix} {
-        Mpxa   p 40 0.35 4  plus sa xa vdd
-        Mpxb   p 40 0.35 4  plus sb xb vdd
-        Mpka   p 40 0.35 4  plus ta ka vdd
-        Mpkb   p 40 0.35 4  plus tb kb vdd
+        Mpxa1  p 64 0.35 8  plus sa_g pxa vdd
+        Mpxa2  p 80 0.45 8  pxa sa_g xa vdd
+        Mpxau  p 40 0.35 4  pxa sa_u vdd vdd
+        Mpxb1  p 64 0.35 8  plus sb_g pxb vdd
+        Mpxb2  p 80 0.45 8  pxb sb_g xb vdd
+        Mpxbu  p 40 0.35 4  pxb sb_u vdd vdd
+        Mmxa1  p 64 0.35 8  minus ta_g mxa vdd
+        Mmxa2  p 80 0.45 8  mxa ta_g xa vdd
+        Mmxau  p 40 0.35 4  mxa ta_u vdd vdd
+        Mmxb1  p 64 0.35 8  minus tb_g mxb vdd
+        Mmxb2  p 80 0.45 8  mxb tb_g xb vdd
+        Mmxbu  p 40 0.35 4  mxb tb_u vdd vdd
+        Mpka   p 80 0.35 8  plus ta_g ka vdd
+        Mpkb   p 80 0.35 8  plus tb_g kb vdd
+        Mmka   p 80 0.35 8  minus sa_g ka vdd
+        Mmkb   p 80 0.35 8  minus sb_g kb vdd
         Mpofs  p 40 0.35 4  plus ofsb vdd vdd
-        Mmka   p 40 0.35 4  minus sa ka vdd
-        Mmkb   p 40 0.35 4  minus sb kb vdd
-        Mmxa   p 40 0.35 4  minus ta xa vdd
-        Mmxb   p 40 0.35 4  minus tb xb vdd
         Mmofs  p 40 0.35 4  minus ofsb vdd vdd
     }
     {bias and reference} {
@@ -117,9 +161,9 @@ set columns {
         Mcs4b  n 50 1 5     s4b vdd s4b vss
     }
     {output stage} {
-        Mtail5 n 6 1 3      tail5 nbias vss vss
-        M5a    n 4 0.35 1   o1 h2 tail5 vss
-        M5b    n 4 0.35 1   o2 h1 tail5 vss
+        Mtail5 n 7 1 3      tail5 nbias vss vss
+        M5a    n 2 0.35 1   o1 h2 tail5 vss
+        M5b    n 2 0.35 1   o2 h1 tail5 vss
         M5mira p 2 0.35 1   o1 o1 vdd vdd
         M5mirb p 2 0.35 1   o2 o1 vdd vdd
         Mg1p   p 2 0.35 1   g1 o2 vdd vdd
@@ -157,7 +201,7 @@ proc terminal {x y dx dy net} {
 # sheet
 set label 0
 set sheet "v \{xschem version=3.4.7 file_version=1.2\n\}\nG \{\}\nK \{\}\nV \{\}\nS \{\}\nE \{\}\n"
-append sheet "T \{Comparator: input matrix, four resistively loaded differential stages, the fourth with a lead, a mirror stage and two inverters. Written by schematic.tcl.\} 0 -200 0 0 0.5 0.5 \{\}\n"
+append sheet "T \{Comparator: input matrix of T-switches, four resistively loaded differential stages, the fourth with a lead, a mirror stage and two inverters. Written by schematic.tcl.\} 0 -200 0 0 0.5 0.5 \{\}\n"
 
 # ports
 set y 0

@@ -3,8 +3,9 @@
 * CMP follows the sign of XA against KA through two delayed copies. Their
 * AND (edges=1) rises after the longer delay and falls after the shorter,
 * and their OR (edges=0) does the opposite. With still=1 CMP never moves.
+* Idraw is a planted supply current.
 .subckt comparator xa xb ka kb ph ofs swap ibias cmp vdd vss
-+ first={case_first} second={case_second} edges={case_edges} still={case_still}
++ first={case_first} second={case_second} edges={case_edges} still={case_still} draw={case_draw}
 Bsign sign vss V = 0.5*(1 + tanh(v(xa, ka)/1u))
 Bdrive_first drive_first vss V = v(sign, vss)
 Tfirst drive_first vss late_first vss Z0=50 TD={first}
@@ -15,4 +16,5 @@ Rsecond late_second vss 50
 Bcmp cmp vss V = (1 - still)*v(vdd, vss)*(edges*min(v(late_first, vss), v(late_second, vss))
 + + (1 - edges)*max(v(late_first, vss), v(late_second, vss)))
 Rbias ibias vss 1meg
+Idraw vdd vss {draw}
 .ends

@@ -41,8 +41,8 @@ On a fresh machine two commands are needed:
 hand analysis (`doc/analysis.rst` explains it). `make loop-study` runs the
 behavioural loop over the candidates of the loop architecture, about 20 CPU
 minutes for each candidate's 48 cases, and `make loop-comparator` runs the
-loop around the transistor comparator at three device corners, about two and
-a half CPU hours (143 CPU minutes in a run on 2026-12-20). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+loop around the transistor comparator at four device corners, about two and
+a quarter CPU hours (132 CPU minutes in a run on 2026-12-20). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure is on the pending list, which is what CI accepts
 while the design is being built. `.ci/run` installs what is missing and runs
 both commands.
