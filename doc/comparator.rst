@@ -415,9 +415,11 @@ pull-up's gate through a NAND of the select and the switch gate, so that
 the pull-up turns on only after the path is off and turns off before the
 path turns on. A pull-up that is on while its path still conducts would
 draw current from VDD into the crystal node that the bridge is pulling to
-VSS. From the PH edge the path turns on in 0.78 ns and off in 1.23 ns at tt
-(0.48 ns and 1.45 ns for the single switches), and 0.90 ns and 1.55 ns at
-ss_cold_low, inside the 2.5 ns blanking at 50 MHz.
+VSS. The switch gates cross half the supply 0.78 ns to 0.99 ns after a PH
+edge when a path turns on and 1.04 ns to 1.23 ns after it when one turns
+off at tt, against 0.48 ns to 0.69 ns and 1.26 ns to 1.45 ns for the single
+switches, and 0.90 ns to 1.20 ns and 1.33 ns to 1.55 ns at ss_cold_low,
+inside the 2.5 ns blanking at 50 MHz.
 
 During OFS both inputs sit 7.8 uV below VDD at fs, 85 C, 1.3 V (1.83 mV with
 the single switches), so less than 0.1 uA is drawn through the OFS switches
@@ -769,9 +771,15 @@ delay bench at eight corners, then the same again on a clean copy and the
 offset samples on the planted fault) took 14.7 CPU minutes, 2 minutes 22 s
 on eight cores, in a run of ``make signoff`` on 2026-12-20. In
 ``make test``, ``tests/comparator.tcl`` takes about one CPU minute and
-``tests/loop_comparator.tcl`` about 22 CPU minutes (four 50 MHz cases of
-about four minutes and four 14.318 MHz cases of about one and a half, from
-the design run's times). The loop cases at the other corners are left to
+``tests/loop_comparator.tcl`` about 18 CPU minutes (four 50 MHz cases of
+186 s to 221 s and four 14.318 MHz cases of 69 s to 78 s in the two-core CI
+run below). The loop cases at the other corners are left to
 ``make loop-comparator`` to keep CI within an hour on two cores; that design
 run took 132 CPU minutes. The run of ``signoff sim`` on the full grid took
 16.5 CPU minutes and is not part of CI.
+
+``.ci/run`` on a fresh clone of this change, held to two cores
+(``taskset -c 0,1``) with an empty HOME, took 1533 s (25.6 minutes, 47.5 CPU
+minutes) on 2026-12-20, against 47 minutes for the second schematic's
+change, whose loop cases took five to six minutes each at 50 MHz and two and
+a half at 14.318 MHz in that run.

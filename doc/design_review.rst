@@ -595,9 +595,10 @@ own delay decks at more current, and timed a start run. Its findings 28 to
        energy at every process and temperature at 1.3 V.
      - Fixed as a row. ``supply_ua`` is held at 742 uA or less at every
        corner of both configurations. It is at most 702.7 uA (ff, 85 C,
-       1.3 V) on the full grid, with the output between the rails at
-       fs, 85 C, 1.3 V, where a sweep of the input through the trip
-       point reaches 727.9 uA.
+       1.3 V) on the full grid. At fs, 85 C, 1.3 V the figure is
+       696.1 uA with the output at a rail, and a sweep of the input
+       through the trip point, where the output inverters conduct,
+       reaches 727.9 uA.
      - ``supply_ua`` rows in both configurations
    * - 35
      - Major
