@@ -60,27 +60,18 @@ print headroom_mv
 * is the largest drop across it over both PH states and both SWAP states.
 alter vinput dc = 0
 alter rsense = 979
-op
-let drop = v(drive) - v(xa)
-set drop_ph_high = "$&drop"
-alter vswap dc = $&supply
-op
-let drop = v(drive) - v(xa)
-set drop_ph_high_swap = "$&drop"
-alter vph dc = 0
-op
-let drop = v(drive) - v(xa)
-set drop_ph_low_swap = "$&drop"
-alter vswap dc = 0
-op
-let drop = v(drive) - v(xa)
-set drop_ph_low = "$&drop"
-let leak = abs($drop_ph_high)
-foreach value $drop_ph_high_swap $drop_ph_low_swap $drop_ph_low
-  if abs($value) gt leak
-    let leak = abs($value)
+set leak = 0
+foreach ph_level $&supply 0
+  foreach swap_level 0 $&supply
+    alter vph dc = $ph_level
+    alter vswap dc = $swap_level
+    op
+    let drop = abs(v(drive) - v(xa))
+    if drop gt $leak
+      set leak = "$&drop"
+    end
   end
 end
-let leak_mv = 1000*leak
+let leak_mv = 1000*$leak
 print leak_mv
 .endc

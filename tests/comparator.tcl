@@ -5,6 +5,7 @@ source [file join $root analysis figures.tcl]
 set folder [file join $root build tests comparator]
 file delete -force $folder
 file mkdir $folder
+file copy [file join $root benches lib spiceinit] [file join $folder .spiceinit]
 
 # Check that the committed schematic and symbol are the writer's output
 puts "  writing the comparator schematic into $folder"
@@ -103,8 +104,7 @@ if {[catch {figure $output delay_ns} value]} {
 # with SWAP high, then both low), at tt with signoff's ngspice settings, and
 # return the output
 proc offset_run {name trip still vda vdb vdt {leaks {0 0 0 0}}} {
-    global root folder
-    file copy -force [file join $root benches lib spiceinit] [file join $folder .spiceinit]
+    global root
     lassign $leaks hl hh lh ll
     return [lindex [run_deck $name [list \
         ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
@@ -204,21 +204,24 @@ foreach {name leaks expected} {
 }
 
 # Compare the leak of the single-switch matrix at ff, 85 C, 1.3 V with a hand
-# figure: the off 40 um switch from the + input to XB leaks with the whole
-# supply across it, and that current flows through the sense resistance
+# figure: one of its off switches, alone with the whole supply across it,
+# leaks the current that flows through the sense resistance
 puts "  running leak_single_switch"
-file copy -force [file join $root benches lib spiceinit] [file join $folder .spiceinit]
+set single_switch [file join $root tests cases comparator_single_switch.sp]
 set corner [list ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ff" ".temp 85" ".param vdd=1.3"]
 lassign [run_deck leak_single_switch [list {*}$corner \
-    ".include [file join $root tests cases comparator_single_switch.sp]" \
+    ".include $single_switch" \
     ".include [file join $root benches offset.sp]"]] output
 lassign [run_deck leak_off_switch [list {*}$corner \
+    ".include $single_switch" \
     "Vsupply vdd 0 {vdd}" \
     "Vdrain drain 0 0" \
-    "XMoff vdd vdd drain vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725" \
+    "Xoff vdd vdd drain vdd switch40" \
     ".control" "op" "let off_ua = 1e6*i(vdrain)" "print off_ua" ".endc"]] device
-if {[catch {figure $output leak_mv} value] || [catch {figure $device off_ua} off_ua]} {
-    puts "fail leak_single_switch: no figure ([string range $value 0 200])"
+if {[catch {figure $output leak_mv} value]} {
+    puts "fail leak_single_switch: $value"
+} elseif {[catch {figure $device off_ua} off_ua]} {
+    puts "fail leak_single_switch: $off_ua"
 } else {
     set hand [expr {$off_ua * $sense_ohm / 1000.0}]
     set ratio [expr {$value / $hand}]
