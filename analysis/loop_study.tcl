@@ -45,6 +45,13 @@ foreach extra {0.5 1 2 4} {
     dict set candidates kick_$extra [list {*}$tracked [dict merge $new_codes [list kick_extra ${extra}n]]]
 }
 
+# A time lead at the fixed-delay comparator's input, so that decisions on a
+# ramp come 0 to 2 ns before its crossing: the earliest decision with which
+# every case keeps its margins is the lower limit of the ramp-delay rows
+foreach advance {0.5 1 1.5 2 2.5} {
+    dict set candidates lead_time_$advance [list {*}$tracked [dict merge $new_codes [list tlead ${advance}n]]]
+}
+
 # Pick candidates from the command line, or run them all
 set chosen [expr {[llength $argv] ? $argv : [dict keys $candidates]}]
 foreach name $chosen {

@@ -73,6 +73,11 @@ let low = medium - 50u
 let high = medium + 50u
 dc vstimulus $&low $&high 1u
 meas dc trip_found when v(cmp)=half cross=1
+
+* the back end's own trip: its input, h1 - h2, where CMP is at half supply
+let back_input = v(xdut.h1) - v(xdut.h2)
+meas dc back_trip find back_input at=$&trip_found
+set back_trip_value = "$&back_trip"
 alterparam trip = $&trip_found
 reset
 
@@ -101,6 +106,17 @@ if kick_fall - fall_cross gt kick_rise - rise_cross
   let delay_kick_ns = 1e9*(kick_fall - fall_cross)
 end
 print delay_kick_ns
+
+* the back end's own delay on the kick: from its input passing its trip value
+* to CMP 50 %, worst edge
+let back_input = v(xdut.h1) - v(xdut.h2)
+meas tran back_rise when back_input=$back_trip_value cross=1 td=$&kick_start
+meas tran back_fall when back_input=$back_trip_value cross=1 td=$&kick_rise
+let delay_back_kick_ns = 1e9*(kick_rise - back_rise)
+if kick_fall - back_fall gt kick_rise - back_rise
+  let delay_back_kick_ns = 1e9*(kick_fall - back_fall)
+end
+print delay_back_kick_ns
 
 let rise_cross = start14 + ramp14/2
 let fall_cross = start14 + 1.5*ramp14 + hold_time

@@ -916,6 +916,47 @@ case, are therefore:
      - 9.13 mV/ns
      - 0.75 ns
 
+The least delay was found the same way, for the transistor comparator's
+time lead: the fixed-delay comparator (0.5 ns) behind a lead at its input,
+the input limited to 5 mV and passed through a zero and a pole three times
+apart, so that a ramp's decision comes 0.5 ns less the lead after its
+crossing (``lead_time_*`` in ``make loop-study``, the chosen architecture on
+the whole matrix, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lead (decision after the crossing)
+     - Kept
+     - Least growth
+     - Largest period error
+   * - 0.5 ns (0 ns)
+     - 48 of 48
+     - 67.3 %
+     - 0.285 %
+   * - 1 ns (-0.5 ns)
+     - 44 of 48
+     - 58.6 %
+     - 67.0 %
+   * - 1.5 ns (-1 ns)
+     - 40 of 48
+     - 2.6 %
+     - 66.4 %
+   * - 2 ns (-1.5 ns)
+     - 40 of 48
+     - 1.3 %
+     - 65.3 %
+   * - 2.5 ns (-2 ns)
+     - 40 of 48
+     - 1.1 %
+     - 65.2 %
+
+From 1 ns of lead the 50 MHz fast end with 3 mV relaxes at the blanking rate,
+and from 1.5 ns the 14.318 MHz fast end with 3 mV does too, while the 50 MHz
+fast end with 3 mV stops starting. The earliest decision that keeps every
+case is therefore at the crossing: no ramp delay may be negative, which is
+signoff's own rule for a delay row.
+
 A comparator's delay falls as the slope rises, so between the kick and 1 us
 it lies between its kick and its 1 us figures. That middle stretch was swept
 only together with the rest (every decision at 0.75 ns or 1 ns), not alone,

@@ -5,13 +5,17 @@ The comparator decides when the current in the sense switch that is on
 reverses. It compares the on-side crystal node with the Kelvin VDD of that
 side's sense switch, and drives ``CMP`` high when its ``+`` input is above its
 ``-`` input. The schematic meets the offset rows, the headroom row, the
-leak and supply rows and the kick's ramp. It misses the 10 mV step delay at
-three cold or slow corners, the 14.318 MHz ramp at five corners and the
-50 MHz ramp at every corner, and the loop keeps its margins in only some of
-its cases. This is the second schematic's gain chain behind an input matrix
-of T-switches, which keeps the leak that it draws from the selected crystal
-node inside the 0.1 mV row. The figures below say where it stands, and every row and loop case that it
-misses is in ``signoff/pending``.
+leak and supply rows, the 10 mV step delay, the kick's ramp and the
+14.318 MHz ramp at every CI corner. It misses the 50 MHz ramp at every
+corner but ff_hot_high (1.79 ns at sf_cold_low against 0.75 ns), which the
+section Speed records as out of reach for this chain with its analysis and
+five attempts, and the loop keeps its margins in 36 of its 48 cases. The
+gain chain is the second schematic's with a narrower second-stage pair, a
+wider first stage, a smaller fourth stage and a push-pull output stage in
+place of the mirror stage and its inverters, behind an input matrix of
+T-switches that keeps the leak that it draws from the selected crystal node
+inside the 0.1 mV row. The figures below say where it stands, and every row
+and loop case that it misses is in ``signoff/pending``.
 
 Pins
 ----
@@ -55,26 +59,31 @@ draws its leak out of the selected node through the sense switch (Input
 matrix below).
 
 The first stage is an n-channel pair (W 64 um, L 2 um, 16 fingers, the size
-of the pair test cell) into two p-channel loads in triode (W 4.2 um,
+of the pair test cell) into two p-channel loads in triode (W 4.83 um,
 L 0.35 um) with their gates at VSS. A load in triode with an overdrive of
 about 0.7 V is a resistor whose mismatch is its threshold mismatch divided by
 that overdrive, so it adds little offset, and the stage has no common-mode
 loop to slow it. The drains sit where the tail current times the loads'
-resistance puts them, and that is held by a replica: one load at a fifth of
-the width carries a tenth of the first tail's current, and an amplifier
+resistance puts them, and that is held by a replica: one load of 0.84 um
+carries the current of a tail of 4 um, and an amplifier
 compares its drain with a reference and sets the gate of every tail, so that
 each stage's drains sit at the reference. The reference is a third of the way
 from VDD to a replica of the pair's source, made by three equal p-channel
 diodes in series with their bodies tied to their sources, and puts the
 drains near VDD - 0.21 V at tt. The tail currents therefore follow the
-loads' resistance over the corners: 203 uA in the first stage at tt.
+loads' resistance over the corners: 216 uA in the first stage at tt, 117 uA
+at sf_cold_low and 302 uA at ff_hot_high (operating points at the trip
+point, outside signoff with its corner decks and ngspice settings,
+2026-12-21).
 
 The second, third and fourth stages are smaller copies of the first, each
-with loads in triode scaled to its current, so that every stage gains about
-3 to 5. The fourth stage has a lead: its tail is split in two, one for each
+with loads in triode scaled to its current. At the trip point at tt the
+first stage gains 2.5, the second and third 3.7 and 3.8, and the fourth
+1.26 at DC, because of its lead (AC runs outside signoff with its corner
+decks and ngspice settings, 2026-12-21). The fourth stage has a lead: its tail is split in two, one for each
 side, and its sources are joined by an n-channel device in triode (W 1 um,
-L 1 um, gate at VDD) with an n-channel capacitor of about 0.4 pF from each
-source to VDD. Below the corner set by that resistor and capacitor the
+L 1 um, gate at VDD) with an n-channel capacitor of W 32 um, L 1 um from
+each source to VDD. Below the corner set by that resistor and capacitor the
 stage is degenerated and gains less; above it the capacitors bypass the
 resistor. On a ramp this acts as a zero that cancels part of the other
 stages' lag, so the stage's output crosses earlier than it would without it.
@@ -82,8 +91,19 @@ It is not the loop study's designed-in lead (the hand analysis, Loop
 architecture), which moved the threshold: this one has no effect at DC, and
 so leaves the offset and the trip point where they are.
 
-A fifth stage, an n-channel pair into a p-channel mirror, turns the signal
-single-ended at a high-impedance node, and two inverters drive ``CMP``.
+The fifth stage drives ``CMP`` itself. Its n-channel pair (W 2 um) on a
+tail of 43 uA mirrored from IBIAS at every corner feeds two p-channel diodes
+(W 6 um); one is mirrored onto ``CMP`` and pulls it up, the other is mirrored
+into an n-channel diode whose mirror pulls ``CMP`` down. At full steer one
+mirror carries the whole tail and the other none, so ``CMP`` goes to the
+rail (with 10 mV at the input, within 0.7 mV of each rail at tt and within
+14 mV and 22 mV at ff_hot_high, in DC runs outside signoff), and no
+inverter waits near its threshold on a slow input. The
+mirrors are 1:1 and of equal size on both sides. A first version with 2 um
+diodes mirrored 1:2 put the comparator's offset without mismatch at 1.3 mV
+to 2.0 mV at tt, because its diodes needed so much gate voltage that the
+mirrors' drain voltages differed widely; with these sizes it is -0.33 mV to
+0.06 mV over the CI corners (Figures).
 
 The schematic is written by ``cells/comparator/schematic.tcl`` from its
 device table, with a net label on every terminal. Run it with ``tclsh``
@@ -113,17 +133,18 @@ Devices
        4 / 1; reference source follower nfet 4 / 2 on an nfet 1.25 / 1, and
        pfet 0.42 / 2 three times
    * - first stage
-     - tail nfet 40 / 1, 20; pair nfet 64 / 2, 16; loads pfet 4.2 / 0.35
+     - tail nfet 46 / 1, 23; pair nfet 64 / 2, 16; loads pfet 4.83 / 0.35
    * - second stage
-     - tail nfet 20 / 1, 10; pair nfet 32 / 0.35, 8; loads pfet 2.1 / 0.35
+     - tail nfet 20 / 1, 10; pair nfet 16 / 0.35, 4; loads pfet 2.1 / 0.35
    * - third stage
      - tail nfet 10 / 1, 5; pair nfet 8 / 0.35, 2; loads pfet 1.05 / 0.35
    * - fourth stage and its lead
-     - tails nfet 5 / 1 twice; pair nfet 4 / 0.35; loads pfet 1.05 / 0.35;
-       resistor nfet 1 / 1; capacitors nfet 50 / 1, 5 twice
-   * - fifth stage and output
-     - tail nfet 7 / 1, 3; pair nfet 2 / 0.35; mirror pfet 2 / 0.35;
-       inverters pfet 2, nfet 1 / 0.35 and pfet 4, nfet 2 / 0.35
+     - tails nfet 3.5 / 1 twice; pair nfet 4 / 0.35; loads pfet 0.74 / 0.35;
+       resistor nfet 1 / 1; capacitors nfet 32 / 1, 4 twice
+   * - push-pull output stage
+     - tail nfet 9 / 1, 3 from IBIAS; pair nfet 2 / 0.35; diodes and their
+       mirrors pfet 6 / 0.35 four times; n-channel diode and mirror nfet
+       3 / 0.35
 
 Benches
 -------
@@ -158,13 +179,22 @@ in the loop), between 10 mV on each side, or 3 mV for the slow kick ramp.
 Each delay is the worse of the two edges, from the input's crossing to CMP
 at half the supply, with CMP loaded by 2 fF. A project row holds
 ``supply_ua`` at 742 uA or less at every corner of both configurations. With
-both inputs at VDD the output can sit between the rails at a corner where
-the comparator's own offset is near zero, and the figure then includes the
-output inverters' through current (Figures).
+both inputs at VDD the output sits between the rails where the
+comparator's own offset is near zero, and the figure then includes the
+push-pull stage's mirrors at half their full current each.
+
+The delay bench also prints the back end's own delay on the kick,
+``delay_back_kick_ns``: at the trip point it reads the back end's input
+(the fourth stage's outputs ``h1`` less ``h2``), and on the kick's ramp it
+times CMP from that input's passing the same value, worse edge. It reads
+the schematic's net names, so the extracted comparator will need those nets
+labelled. No row holds it; it shows where the chain's time goes (Speed).
 
 ``tests/comparator.tcl`` runs the delay bench on a stand-in with known
 unequal edge delays, in both orders, and checks that the worse edge is
-reported, that a stand-in that never switches gives no figure, and that a
+reported, also for the back end, whose stand-in input lags the input by
+0.5 ns, that a stand-in that never switches gives no figure, nor one whose
+back-end input never moves, and that a
 planted supply draw of 123.4 uA and of 687.6 uA reads with the 10 uA of
 IBIAS added. It runs the offset bench on a stand-in with a planted trip
 point of each sign, which it must read within 5 uV, on one that never
@@ -178,18 +208,20 @@ matrix).
 
 Both searches replaced single sweeps in 10 uV and 20 uV steps, which cost
 more than half of the benches' run time in signoff's compatibility mode.
-On this schematic the offsets agree with the old search within 2 uV
-(5 mismatch samples), and the kick's delay moves by up to 0.1 ns at
-ss_cold_low, because 20 uV steps put the trip point up to 10 uV off and
+On the schematic of the change that made them, the offsets agreed with the
+old search within 2 uV (5 mismatch samples), and the kick's delay moved by
+up to 0.1 ns at ss_cold_low, because 20 uV steps put the trip point up to 10 uV off and
 the kick's ramp passes 10 uV in 0.12 ns.
 
 Figures
 -------
 
-These figures are from one run of ``signoff run signoff/injector.toml`` on
-the schematic of this change (2026-12-20), which simulates the offset and
-delay benches at every CI corner and the offset at 30 mismatch samples at tt.
-Offsets are the plain runs.
+These figures are from one run of ``signoff sim signoff/injector.toml offset
+delay --samples 30`` on the schematic of this change (2026-12-21), which
+simulates the offset and delay benches at every CI corner and both at 30
+mismatch samples at tt, with the decks and settings of ``signoff run``.
+Offsets are the plain runs. The back end's delay on the kick is printed
+without a row.
 
 .. list-table::
    :header-rows: 1
@@ -199,120 +231,486 @@ Offsets are the plain runs.
      - Headroom (mV)
      - Step delay (ns)
      - Kick ramp (ns)
+     - Back end on the kick (ns)
      - 14.318 MHz ramp (ns)
      - 50 MHz ramp (ns)
      - Supply (uA)
      - Leak (mV)
    * - tt
-     - 0.18
-     - 343.6
-     - 1.93
-     - 1.58
-     - 0.70
-     - 1.22
-     - 456.1
+     - -0.14
+     - 333.6
+     - 1.60
+     - 0.30
+     - 0.54
+     - 0.31
+     - 0.95
+     - 520.6
      - 0.000
    * - ss_cold_low
-     - 0.15
-     - 301.1
-     - 2.93
-     - 3.03
-     - 1.45
-     - 2.07
-     - 285.7
+     - -0.16
+     - 294.0
+     - 2.24
+     - 0.88
+     - 0.56
+     - 0.88
+     - 1.62
+     - 343.8
      - 0.000
    * - ss_hot_low
-     - 0.26
-     - 282.6
-     - 2.69
-     - 2.27
-     - 1.00
-     - 1.82
-     - 315.1
+     - -0.33
+     - 272.8
+     - 2.17
+     - 0.33
+     - 0.68
+     - 0.38
+     - 1.34
+     - 375.2
      - 0.000
    * - ff_hot_high
-     - -0.01
-     - 260.8
-     - 1.64
-     - 0.90
-     - 0.28
-     - 0.91
-     - 702.7
+     - 0.06
+     - 265.5
+     - 1.39
+     - 0.09
+     - 0.53
+     - 0.11
+     - 0.70
+     - 710.9
      - 0.008
    * - sf_cold_low
-     - 0.22
-     - 354.6
-     - 3.31
-     - 3.22
-     - 1.80
-     - 2.30
-     - 259.0
+     - -0.10
+     - 349.3
+     - 2.43
+     - 0.91
+     - 0.49
+     - 0.95
+     - 1.79
+     - 322.0
      - 0.000
    * - fs_cold_low
-     - 0.16
-     - 240.8
-     - 1.88
-     - 2.18
-     - 1.13
-     - 1.31
-     - 454.1
+     - -0.23
+     - 232.2
+     - 1.56
+     - 0.64
+     - 0.55
+     - 0.63
+     - 1.05
+     - 510.8
      - 0.000
    * - tt_cold_res_low
-     - 0.15
-     - 292.9
-     - 2.19
-     - 2.38
-     - 1.16
-     - 1.55
-     - 367.3
+     - -0.15
+     - 285.2
+     - 1.78
+     - 0.67
+     - 0.51
+     - 0.67
+     - 1.22
+     - 426.9
      - 0.000
    * - tt_hot_res_high
-     - 0.21
-     - 273.5
-     - 2.35
-     - 1.76
-     - 0.78
-     - 1.52
-     - 384.6
+     - -0.29
+     - 263.0
+     - 1.91
+     - 0.27
+     - 0.61
+     - 0.30
+     - 1.12
+     - 446.0
      - 0.000
    * - limit
      - see below
      - 50 or more
      - 2.5
      - 5
+     - none
      - 1
      - 0.75
      - 742
      - 0.1
 
-Over the 30 mismatch samples at tt the offset spreads from -2.36 mV to
-2.89 mV with a sigma of 1.50 mV against 2 mV for offset_sigma, and mean plus
-and minus three sigma reach -4.20 mV and 4.77 mV against 6 mV. The matrix
-has no effect on the offset at DC; the samples differ from the second
-schematic's (1.78 mV) because the netlist has more devices ahead of the pair,
-so the same seed gives each device other values. Both offset rows, the
-headroom, leak and supply rows and the kick's ramp are met at every corner.
-The step delay misses 2.5 ns at ss_cold_low, ss_hot_low and sf_cold_low; the
-14.318 MHz ramp meets 1 ns at tt, ff_hot_high and tt_hot_res_high only
-(1.002 ns at ss_hot_low); the 50 MHz ramp misses 0.75 ns everywhere. Every
-step and ramp delay is at or below the second schematic's at every corner.
-
-The mismatch sigma depends on which random values the samples draw. Outside
-signoff, 100 samples of the second schematic in a copy of signoff's offset
-deck, with signoff's ngspice settings, gave a sigma of 1.54 mV, and their
-first 30 gave 1.78 mV, the same as signoff's then (2026-12-20).
+Over the 30 mismatch samples at tt the offset spreads from -2.96 mV to
+3.43 mV with a sigma of 1.82 mV against 2 mV for offset_sigma, and mean plus
+and minus three sigma reach -5.32 mV and 5.60 mV against 6 mV; the
+input-matrix schematic gave 1.50 mV, -4.20 mV and 4.77 mV. The second
+stage's pair went from 32 um to 16 um for speed, and its offset now counts
+for more (Speed); the samples are also a new draw, because the netlist's
+devices changed. Every row is met at every CI corner except the 50 MHz
+ramp, which meets 0.75 ns at ff_hot_high only (0.70 ns). The step delay
+meets 2.5 ns with 0.07 ns to spare at sf_cold_low and the 14.318 MHz ramp
+1 ns with 0.05 ns to spare there; the least ramp delay is the kick's
+0.095 ns at ff_hot_high. The supply row has 31 uA to spare at ff_hot_high
+over the CI corners.
 
 A run of ``signoff sim signoff/injector_full.toml offset delay --samples 0``
-on the same schematic (2026-12-20) holds the two new rows over the full grid
-of 28 points: ``leak_mv`` is at most 0.054 mV (fs, 85 C, 1.1 V) and
-``supply_ua`` at most 702.7 uA (ff, 85 C, 1.3 V). The step delay misses
-2.5 ns at ss and sf at 1.1 V, both temperatures (3.31 ns at sf, -40 C).
-With both inputs at VDD the output sits between the rails at some corners,
-where the inverters' through current adds to the figure; a sweep of XA
-through the trip point at fs, 85 C, 1.3 V reaches 727.9 uA, the largest
-over that sweep, against 696.1 uA with both inputs at VDD. The currents are
-in signoff's ngspice mode, which the second schematic's figures in this
-guide's history were not.
+on the same schematic (2026-12-21) holds the step delay, ``leak_mv`` and
+``supply_ua`` over the full grid of 28 points: the step at most 2.43 ns (sf,
+-40 C, 1.1 V), ``leak_mv`` at most 0.054 mV (fs, 85 C, 1.1 V) and
+``supply_ua`` at most 735.6 uA (fs, 85 C, 1.3 V), where the select logic's
+and the matrix's leak add about 25 uA to what ff draws. The ramp delays at
+every point of that grid follow; the tt points with the kit's resistors at
+their low and high corners give the same figures as tt, because the
+comparator has no resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature, supply
+     - Step (ns)
+     - Kick ramp (ns)
+     - 14.318 MHz ramp (ns)
+     - 50 MHz ramp (ns)
+     - Supply (uA)
+   * - tt, -40 C, 1.1 V
+     - 1.78
+     - 0.67
+     - 0.67
+     - 1.22
+     - 426.9
+   * - tt, -40 C, 1.3 V
+     - 1.33
+     - 0.41
+     - 0.41
+     - 0.81
+     - 620.0
+   * - tt, 85 C, 1.1 V
+     - 1.91
+     - 0.27
+     - 0.30
+     - 1.12
+     - 446.0
+   * - tt, 85 C, 1.3 V
+     - 1.52
+     - 0.05
+     - 0.07
+     - 0.79
+     - 604.7
+   * - ss, -40 C, 1.1 V
+     - 2.24
+     - 0.88
+     - 0.88
+     - 1.62
+     - 343.8
+   * - ss, -40 C, 1.3 V
+     - 1.54
+     - 0.48
+     - 0.48
+     - 0.99
+     - 520.1
+   * - ss, 85 C, 1.1 V
+     - 2.17
+     - 0.33
+     - 0.38
+     - 1.34
+     - 375.2
+   * - ss, 85 C, 1.3 V
+     - 1.67
+     - 0.04
+     - 0.06
+     - 0.92
+     - 519.5
+   * - ff, -40 C, 1.1 V
+     - 1.53
+     - 0.56
+     - 0.56
+     - 1.01
+     - 506.9
+   * - ff, -40 C, 1.3 V
+     - 1.19
+     - 0.37
+     - 0.37
+     - 0.69
+     - 716.8
+   * - ff, 85 C, 1.1 V
+     - 1.71
+     - 0.28
+     - 0.30
+     - 0.98
+     - 532.5
+   * - ff, 85 C, 1.3 V
+     - 1.39
+     - 0.09
+     - 0.11
+     - 0.70
+     - 710.9
+   * - sf, -40 C, 1.1 V
+     - 2.43
+     - 0.91
+     - 0.95
+     - 1.79
+     - 322.0
+   * - sf, -40 C, 1.3 V
+     - 1.58
+     - 0.50
+     - 0.51
+     - 1.03
+     - 490.0
+   * - sf, 85 C, 1.1 V
+     - 2.18
+     - 0.29
+     - 0.34
+     - 1.30
+     - 370.1
+   * - sf, 85 C, 1.3 V
+     - 1.70
+     - 0.09
+     - 0.11
+     - 0.92
+     - 515.6
+   * - fs, -40 C, 1.1 V
+     - 1.56
+     - 0.64
+     - 0.63
+     - 1.05
+     - 510.8
+   * - fs, -40 C, 1.3 V
+     - 1.22
+     - 0.39
+     - 0.39
+     - 0.70
+     - 728.5
+   * - fs, 85 C, 1.1 V
+     - 1.75
+     - 0.46
+     - 0.48
+     - 1.08
+     - 545.3
+   * - fs, 85 C, 1.3 V
+     - 1.40
+     - 0.14
+     - 0.14
+     - 0.75
+     - 735.6
+
+Every ramp delay is positive over the grid, the least being the kick's
+0.04 ns at ss, 85 C, 1.3 V. The 50 MHz ramp meets 0.75 ns at ff, -40 C,
+1.3 V, ff, 85 C, 1.3 V and fs, -40 C, 1.3 V only (0.751 ns at fs, 85 C,
+1.3 V), and reaches 1.79 ns at sf, -40 C, 1.1 V.
+
+Speed
+-----
+
+The comparator speed issue asked for a chain behind the large first pair
+that holds every ramp row at every CI corner: a back end that reaches the
+rails without an inverter at its threshold, tails whose current does not
+fall at the cold corners, a time lead after the first stage, and settings
+that follow the loop's phase where they help. This schematic has the back
+end and a resized lead; its gain stages keep the replica bias, and it has no
+phase-following setting. The 50 MHz ramp stays out of reach at the slow and
+cold corners, and this section gives the analysis and the attempts.
+
+Where the time goes on the 50 MHz ramp, from the input's crossing of the
+trip point to each stage's differential output crossing zero and to CMP at
+half the supply, on the rising ramp (transients of the delay bench's deck
+outside signoff, with its corner decks and ngspice settings, 2026-12-21; a
+stage's zero crossing differs from its value at the trip point by the
+offsets after it, so the shares are approximate, and the falling ramp,
+which signoff's worst-edge figure takes at most corners, is slower):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schematic, corner
+     - Matrix (ns)
+     - Stage 1
+     - Stage 2
+     - Stage 3
+     - Stage 4 with its lead
+     - Back end
+     - CMP (ns)
+   * - previous, tt
+     - 0.21
+     - 0.52
+     - 0.22
+     - 0.16
+     - -0.47
+     - 0.49
+     - 1.12
+   * - previous, sf_cold_low
+     - 0.28
+     - 0.70
+     - 0.32
+     - 0.30
+     - -0.09
+     - 0.67
+     - 2.17
+   * - this, tt
+     - 0.24
+     - 0.37
+     - 0.18
+     - 0.15
+     - -0.39
+     - 0.36
+     - 0.90
+   * - this, ff_hot_high
+     - 0.20
+     - 0.33
+     - 0.15
+     - 0.11
+     - -0.49
+     - 0.40
+     - 0.70
+   * - this, ss_cold_low
+     - 0.30
+     - 0.46
+     - 0.25
+     - 0.25
+     - -0.07
+     - 0.33
+     - 1.53
+   * - this, sf_cold_low
+     - 0.32
+     - 0.49
+     - 0.26
+     - 0.28
+     - 0.00
+     - 0.33
+     - 1.67
+
+**Back end.** The previous back end, a pair into a mirror and two
+inverters, took 1.82 ns (ff_hot_high) to 3.21 ns (ss_hot_low) on the kick's
+ramp, from its input passing its own trip value to CMP, because the mirror
+node and the inverters ran on 17 uA to 45 uA near their thresholds. The
+push-pull stage (Topology) on a tail of 43 uA from IBIAS at every corner
+takes 0.49 ns to 0.68 ns (``delay_back_kick_ns``, Figures). It brought the
+kick and the 14.318 MHz ramp inside their rows at every corner; the step
+needed the second stage's narrower pair and the first stage's wider loads
+as well (below). A back-end tail of 33 uA to 37 uA would have saved 16 uA
+to 24 uA of supply but put the step at sf_cold_low back over 2.5 ns.
+
+**Bias.** A stage with loads in triode delays a ramp by about its loads'
+resistance times its output node's capacitance; its tail current sets only
+the loads' drop and, with the pair's transconductance, its gain. The replica
+holds the drop, so the gain holds over the corners, and the current is the
+drop over the loads' resistance: 117 uA in the first stage at sf_cold_low,
+216 uA at tt and 302 uA at ff_hot_high. Tails that hold their current at the
+cold corners do not speed such a stage up unless its loads also get wider,
+which raises the current at 1.3 V in proportion, where the supply row binds
+(735.6 uA at fs, 85 C, 1.3 V on the full grid against 742 uA). Two attempts
+with fixed tails confirmed this (the first two below): with the loads kept,
+the drop and the gain rose at the cold corners and the delays with them;
+with the loads' gates regulated instead, the loads left their linear region
+and every corner became as slow as the cold ones. The replica's amplifier
+lets the drop run 45 mV over its reference at ff_hot_high and 10 mV under it
+at sf_cold_low. Mirrors of L 1 um cut the first error to 11 mV, but at
+sf_cold_low the amplifier's pair then had 30 mV across it and the first
+tail fell from 117 uA to 105 uA, and mirrors of 4 um by 1 um left every
+tail off there; the amplifier stays as it was. Only the back end's tail is
+mirrored from IBIAS, because its speed is its current over its node
+capacitance.
+
+**Lead.** With the push-pull stage and the fourth stage's capacitors at
+50 um, the kick and the 14.318 MHz ramp came out negative at tt, ss_hot_low,
+ff_hot_high and tt_hot_res_high (-0.55 ns on the kick at ff_hot_high), and
+a delay row met only by a negative figure fails. The fourth stage now runs
+at 0.7 times its former current, with loads to match, which the full
+grid's supply row needed and which also shortened the step at sf_cold_low
+by 0.06 ns, and its capacitors are 32 um. Every ramp delay is positive at
+every CI corner; the least is 0.095 ns, the kick at ff_hot_high.
+
+How early a decision the loop takes was found in the behavioural loop, with
+the fixed-delay comparator (0.5 ns) behind a time lead at its input: the
+input limited to 5 mV, as the stages ahead of a lead limit it, through a
+zero and a pole three times apart, so that a ramp's decision comes 0.5 ns
+less the lead after its crossing (``tlead`` in
+``benches/model/loop_ideal.sp``; candidates ``lead_time_*`` of
+``make loop-study``, run on 2026-12-21 over the loop study's 48 cases with
+the chosen codes and the tracked spread). With a lead of 0.5 ns, decisions
+at the crossing, every case keeps growth of 45 % and period error of
+0.4 % (least growth 67.3 %, largest period error 0.285 %). With 1 ns,
+decisions 0.5 ns early, the 50 MHz fast end with 3 mV relaxes at the
+blanking rate (period error 67.0 %) with both values of Rm, and from
+1.5 ns the 14.318 MHz fast end with 3 mV does too, and the 50 MHz fast end
+with 3 mV no longer starts. The earliest decision that the loop takes is
+therefore at the crossing, and a lower limit of 0 ns on the ramp rows says
+no more than signoff's rule that a delay met only by being negative fails.
+
+The lead returns 0.39 ns at tt and 0.49 ns at ff_hot_high but nothing at
+sf_cold_low and 0.07 ns at ss_cold_low: it acts while the stages before it
+are linear, and at sf_cold_low those three stages gain 54 (35 at tt) and are
+slower, so the third stage's output leaves its linear range sooner before
+the crossing.
+
+**Settings that follow the loop's phase** were not built. The kick and the
+14.318 MHz ramps now meet their rows at every corner, so the gain setting
+that the issue foresaw for them is not needed; a speed setting for the
+50 MHz ramps after the code step would have to add current at every
+corner, fs and ff at 1.3 V included, where the supply row leaves 6 uA.
+
+**Why the 50 MHz ramp stays out of reach at the cold corners.** At
+sf_cold_low, where it is worst, the input matrix costs 0.32 ns, the first
+three stages 1.03 ns and the back end 0.33 ns on the rising ramp, and the
+lead returns nothing, for 1.67 ns; the falling ramp takes 1.79 ns, against
+0.75 ns.
+
+- The matrix's share is the T-switch's resistance into the input pair's
+  gate capacitance. Wider switches put more capacitance on the selected
+  crystal node, which the loop does not tolerate (Input matrix).
+- The first three stages' share is their loads' resistance times their
+  nodes' capacitance. Halving it at the same gain needs loads of half the
+  resistance, so twice the current at sf_cold_low; the replica gives
+  ff_hot_high 2.6 times the current of sf_cold_low, so the first tail would
+  carry about 600 uA there and the comparator about 1.3 mA against 742 uA.
+  Fixed tails do not change that ratio usefully (attempts 1 and 2).
+- Fewer stages with more gain each cost more: with L of 0.35 um or more each
+  stage costs about 0.07 ns to 0.16 ns for each unit of its gain at
+  sf_cold_low (0.49 ns for the first stage's 3.15, 0.26 ns for the
+  second's 4.03, 0.28 ns for the third's 4.25, from AC runs at the trip
+  point), the chain gains 54 ahead of the fourth stage there (35 at tt),
+  which divides the later stages' offsets down, and at a fixed total gain
+  the sum of the stages' delays is least near three to four stages.
+- A lead that acts at the cold corners costs the gain that the offset row
+  needs (attempt 4).
+- Even a bias that gave sf_cold_low the whole 742 uA would, as an estimate
+  by the same scaling rather than a run (stages 1 to 3 at half their delay),
+  leave about 1.2 ns there.
+
+The attempts of this issue, each run on the delay bench at the eight CI
+corners outside signoff with signoff's corner decks and ngspice settings
+(2026-12-21), the last three also in ``signoff sim``:
+
+1. Gain-stage tails mirrored from IBIAS, triode loads kept: the 50 MHz ramp
+   took 0.98 ns to 3.34 ns (sf_cold_low), the step 1.52 ns to 4.77 ns.
+2. Tails from IBIAS with the loads' gates set by the replica loop, so that
+   their resistance holds, and loads 1.5, 2 and 2.5 times wider: the loads
+   left their linear region (the first stage gained 3.9 at tt and 8.9 at
+   sf_cold_low with 2 times wider loads), and the 50 MHz ramp took 1.55 ns to
+   2.65 ns, the step 2.60 ns to 4.97 ns.
+3. The push-pull back end on a tail from IBIAS, a second-stage pair of
+   16 um, a first stage with 1.15 times the current and the fourth stage's
+   capacitors at 30 um: 0.659 ns (ff_hot_high) to 1.855 ns (sf_cold_low),
+   with every other row met at the CI corners, but 757.9 uA at fs, 85 C,
+   1.3 V on the full grid. Its loop run is in In the loop.
+4. The same with a lead in the third stage as well (split tails, an
+   n-channel resistor of 1 um by 2 um, capacitors of 10 um by 1 um) and the
+   fourth stage's capacitors at 5 um. Because the third stage's output then
+   stays linear for longer before the crossing, the fourth stage's lead acts
+   at the cold corners too: the 50 MHz ramp took 0.366 ns to 0.958 ns
+   (0.881 ns at ss_cold_low, 0.847 ns at ss_hot_low, 0.75 ns or less at the
+   other five corners) and the step 0.89 ns to 2.11 ns, with every ramp
+   delay at least 0.09 ns. But the resistor degenerates the third stage to
+   a gain of 0.65 at DC (3.80 without it), the gain ahead of the back end
+   falls from 38 to 6, and ``signoff sim`` gave an offset sigma of 4.16 mV
+   over its 30 samples (mean minus three sigma -13.5 mV) against 2 mV.
+   Leads that degenerate less (a resistor of 1.5 um to 3 um by 1 um,
+   capacitors of 15 um to 40 um, third-stage gain 1.4 to 2.1 at DC)
+   advanced less than the fourth stage's lead alone: the 14.318 MHz ramp
+   took 1.29 ns to 1.67 ns at sf_cold_low. Wider fourth-stage and back-end
+   pairs (16 um and 8 um at L 0.7 um) behind the strong lead left the offset
+   sigma at 3.47 mV and took the step to 5.97 ns at sf_cold_low.
+5. This schematic: attempt 3 with the fourth stage at 0.7 times the current
+   and its capacitors at 32 um. The 50 MHz ramp takes 0.70 ns
+   (ff_hot_high) to 1.79 ns (sf_cold_low), the best figure of this chain
+   with every other row met, and the row stays printed as unmet with it.
+
+The second-stage pair trades the step and the ramps against the offset,
+through the first stage's load capacitance (on attempt 3's chain): at 12 um
+the offset sigma over signoff's 30 samples was 1.90 mV (mean plus three
+sigma 5.86 mV against 6 mV) with the step at 2.48 ns at sf_cold_low; at
+14 um 1.82 mV with the step at 2.52 ns; at 16 um 1.75 mV and 2.57 ns, which
+the first stage's 1.15 times wider loads and tail bring to 2.49 ns with
+1.83 mV; at 20 um 1.66 mV and 2.67 ns. Logic devices of L 0.5 um in the
+select buffers would have cut the leak at fs, 85 C, 1.3 V by 12 uA, but
+the pull-ups then turned off no earlier than the switches turned on at
+sf_cold_low (1.18 ns after the PH edge for both), so they stay at L 0.35 um.
 
 Input matrix
 ------------
@@ -362,9 +760,11 @@ switch's RC at 979 ohm. At tt the 14.318 MHz slow end fell from 85.8 % to
 76.2 % with 0.1 mV, and with 3 mV it relaxed at the blanking rate. The
 single-switch matrix with 0.8 pF added on each crystal node lost in the same
 way (82.7 % and 0.455 % with 0.1 mV). The chosen sizes (64 um at L 0.35 um,
-80 um at L 0.45 um, a 40 um pull-up) put 1.29 pF there, and the narrower
-fifth-stage pair and wider fifth-stage tail make up the bench delay that
-their higher resistance costs.
+80 um at L 0.45 um, a 40 um pull-up) put 1.29 pF there, and in the
+input-matrix schematic a narrower fifth-stage pair and a wider fifth-stage
+tail made up the bench delay that their higher resistance cost. The
+table's delays and supplies are on that schematic's gain chain, before the
+speed issue.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +793,7 @@ their higher resistance costs.
      - 730.9
      - 2.92 / 3.34
      - 83.8 %, 0.389 %
-   * - T-switches 64 / 0.35 and 80 / 0.45, pull-up 40 (this schematic)
+   * - T-switches 64 / 0.35 and 80 / 0.45, pull-up 40 (kept)
      - 1.29
      - 0.050
      - 727.9
@@ -443,31 +843,46 @@ drivers, both Kelvin inputs are the block's VDD, and an added offset is a
 threshold shift of the ``+`` input device on top of the kit's own, so that it
 also holds during OFS and follows SWAP. The loop runs at 1.1 V and Rm
 125 ohm at each device corner's process and temperature. The offsets are
-added to the comparator's own (0.18 mV at tt).
+added to the comparator's own (-0.14 mV at tt).
 
-``tests/loop_comparator.tcl`` runs eight cases at tt (both crystals, both
-ends of the tracked spread, 0.1 mV and 3 mV), and judges them against growth
-of 40 % and period error of 0.5 %. Five pass; the three misses are 50 MHz
-cases, listed in ``signoff/pending``. ``make loop-comparator`` runs the
-design run below, at four device corners and offsets of 0.1, 1 and 3 mV.
-Its figures are from one run of ``make loop-comparator`` on 2026-12-20.
+``tests/loop_comparator.tcl`` runs sixteen cases at tt and ss_cold_low
+(both crystals, both ends of the tracked spread, 0.1 mV and 3 mV), and judges
+them against growth of 40 % and period error of 0.5 %. Eleven pass; the five
+misses are 50 MHz cases, listed in ``signoff/pending``. ``make
+loop-comparator`` runs the design run below, at four device corners and
+offsets of 0.1, 1 and 3 mV. Its figures are from one run of ``make
+loop-comparator`` on this schematic on 2026-12-21, which took 197 CPU
+minutes with eight cases at a time on eight cores; its 50 MHz cases took
+318 s to 430 s each in that run, against the 333 s that the third review
+timed for one such run.
 
-Each cell gives growth and period error. 31 of the 48 cases keep growth of
-40 % and period error of 0.5 %; on the three corners that the second
-schematic's design run had, 23 of 36 against 19. No case stalls: at
-ff_hot_high the five cases that stalled with the single-switch matrix run
-with 86.8 % to 93.1 % at 14.318 MHz and 41.2 % at the 50 MHz slow end. Every
-14.318 MHz case keeps the margins, and the 50 MHz cases miss on period error
-as the loop study predicted for a lag past 0.75 ns on that ramp, worst at
-the slow end and at ss_cold_low.
+Each cell gives growth and period error. 36 of the 48 cases keep growth of
+40 % and period error of 0.5 %, against 31 for the input-matrix schematic
+and 37 for attempt 3 of Speed. That attempt's run of ``make
+loop-comparator`` (2026-12-21) differs from this one by at most 1.3 points
+of growth and 0.125 points of period error in every case but the 50 MHz
+slow end with 1 mV at tt_hot_res_high (50.8 %, 0.600 % there), and its
+extra case kept is the 50 MHz slow end with 3 mV at tt (55.0 %, 0.460 %):
+its fourth stage's larger current made it 0.08 ns faster on the 50 MHz ramp
+at tt, and the full grid's supply row took that back (Speed). No case
+stalls. Against the input-matrix schematic the 50 MHz slow end improved
+most: with 3 mV at tt from 41.6 %, 1.770 % to 53.8 %, 0.505 %, and with
+0.1 mV at ff_hot_high from 41.2 %, 1.200 % to 52.5 %, 0.520 %; the 50 MHz
+fast end with 0.1 mV at tt and tt_hot_res_high now keeps the margins. At
+ss_cold_low, where the comparator takes 1.62 ns on the 50 MHz ramp, the
+slow end misses with every offset.
 
-The 50 MHz slow end with 3 mV got worse at tt (48.0 %, 0.585 % with the
-single switches) and at tt_hot_res_high one period came 40 % short. With the
-threshold 3 mV below VDD and little motional current after the code step,
-decisions there come as soon as the sense switch's RC tail falls under
-3 mV, about 6 ns after a flip instead of 10 ns. The larger load that the
-T-switches put on the crystal node (Input matrix) slows the growth in the
-start code's phase, which leaves less motional current at the step.
+Two cases that passed before now miss: the 14.318 MHz fast end with 3 mV at
+ff_hot_high and tt_hot_res_high relaxes at the blanking rate (period error
+63.6 %). The loop does that past 3 mV at the fast end with the fixed-delay
+comparator too (the hand analysis, Loop architecture; design review finding
+17), and the faster kick and 14.318 MHz decisions of this schematic (0.09 ns
+and 0.11 ns at ff_hot_high against 0.90 ns and 0.28 ns before) bring that
+edge down to 3 mV plus the comparator's own offset there. The behavioural
+loop's lead study (Speed) shows the same edge moving with earlier
+decisions. It is a limit of the loop's blanking and start code at the fast
+end, which the comparator cannot move without slowing the decisions that
+the slow end needs.
 
 .. list-table::
    :header-rows: 1
@@ -479,84 +894,84 @@ start code's phase, which leaves less motional current at the step.
      - 3 mV
    * - tt
      - 50 MHz, fast
-     - 50.0 %, 0.545 %
-     - 53.4 %, 0.485 %
-     - 57.0 %, 0.455 %
+     - 59.3 %, 0.395 %
+     - 60.9 %, 0.390 %
+     - 63.7 %, 0.385 %
    * - tt
      - 50 MHz, slow
-     - 39.2 %, 0.980 %
-     - 41.9 %, 0.885 %
-     - 41.6 %, 1.770 %
+     - 47.1 %, 0.770 %
+     - 47.4 %, 0.815 %
+     - 53.8 %, 0.505 %
    * - tt
      - 14.318 MHz, fast
-     - 90.6 %, 0.286 %
-     - 92.2 %, 0.278 %
-     - 93.4 %, 0.250 %
+     - 92.1 %, 0.257 %
+     - 93.2 %, 0.255 %
+     - 92.1 %, 0.313 %
    * - tt
      - 14.318 MHz, slow
-     - 84.5 %, 0.389 %
-     - 86.2 %, 0.355 %
-     - 89.7 %, 0.343 %
+     - 86.3 %, 0.351 %
+     - 87.8 %, 0.290 %
+     - 90.5 %, 0.320 %
    * - ss_cold_low
      - 50 MHz, fast
-     - 37.2 %, 0.805 %
-     - 42.8 %, 0.630 %
-     - 47.5 %, 0.545 %
+     - 51.5 %, 0.540 %
+     - 53.7 %, 0.455 %
+     - 57.5 %, 0.450 %
    * - ss_cold_low
      - 50 MHz, slow
-     - 29.1 %, 1.225 %
-     - 33.7 %, 1.010 %
-     - 35.4 %, 1.260 %
+     - 41.7 %, 0.850 %
+     - 43.7 %, 0.725 %
+     - 43.7 %, 1.055 %
    * - ss_cold_low
      - 14.318 MHz, fast
-     - 88.1 %, 0.322 %
-     - 91.0 %, 0.338 %
-     - 92.0 %, 0.346 %
+     - 91.0 %, 0.272 %
+     - 92.4 %, 0.268 %
+     - 91.1 %, 0.363 %
    * - ss_cold_low
      - 14.318 MHz, slow
-     - 82.5 %, 0.449 %
-     - 84.7 %, 0.491 %
-     - 88.7 %, 0.446 %
+     - 84.8 %, 0.386 %
+     - 86.6 %, 0.378 %
+     - 89.8 %, 0.375 %
    * - ff_hot_high
      - 50 MHz, fast
-     - 55.1 %, 0.435 %
-     - 58.1 %, 0.430 %
-     - 61.2 %, 0.390 %
+     - 62.7 %, 0.350 %
+     - 64.0 %, 0.350 %
+     - 66.0 %, 0.340 %
    * - ff_hot_high
      - 50 MHz, slow
-     - 41.2 %, 1.200 %
-     - 44.1 %, 1.010 %
-     - 50.1 %, 0.610 %
+     - 52.5 %, 0.520 %
+     - 54.4 %, 0.460 %
+     - 57.4 %, 0.440 %
    * - ff_hot_high
      - 14.318 MHz, fast
-     - 91.5 %, 0.262 %
-     - 93.1 %, 0.227 %
-     - 93.5 %, 0.302 %
+     - 92.8 %, 0.255 %
+     - 93.9 %, 0.270 %
+     - 90.9 %, 63.575 %
    * - ff_hot_high
      - 14.318 MHz, slow
-     - 86.8 %, 0.363 %
-     - 89.4 %, 0.322 %
-     - 91.5 %, 0.292 %
+     - 88.2 %, 0.272 %
+     - 90.5 %, 0.318 %
+     - 91.9 %, 0.276 %
    * - tt_hot_res_high
      - 50 MHz, fast
-     - 50.9 %, 0.520 %
-     - 53.9 %, 0.500 %
-     - 57.3 %, 0.420 %
+     - 60.2 %, 0.410 %
+     - 61.6 %, 0.360 %
+     - 64.1 %, 0.395 %
    * - tt_hot_res_high
      - 50 MHz, slow
-     - 37.9 %, 1.315 %
-     - 40.7 %, 1.140 %
-     - 40.1 %, 39.675 %
+     - 45.2 %, 1.080 %
+     - 48.5 %, 0.725 %
+     - 54.4 %, 0.430 %
    * - tt_hot_res_high
      - 14.318 MHz, fast
-     - 91.0 %, 0.269 %
-     - 92.4 %, 0.236 %
-     - 93.5 %, 0.263 %
+     - 92.5 %, 0.250 %
+     - 93.5 %, 0.265 %
+     - 91.0 %, 63.575 %
    * - tt_hot_res_high
      - 14.318 MHz, slow
-     - 85.2 %, 0.348 %
-     - 86.8 %, 0.332 %
-     - 90.1 %, 0.331 %
+     - 87.0 %, 0.339 %
+     - 89.3 %, 0.313 %
+     - 90.8 %, 0.332 %
 
 The first schematic's loop figures were run without the compatibility mode
 and are not repeated here; its table is in this guide's history.
@@ -564,8 +979,10 @@ and are not repeated here; its table is in this guide's history.
 Attempts
 --------
 
-The first eight attempts led to the first schematic, the rest to the second,
-whose gain chain this schematic keeps with a narrower fifth-stage pair and a
+The attempts of the speed issue, which led to this schematic from the
+input-matrix schematic, are in Speed. Those below came before it: the first
+eight led to the first schematic, the rest to the second, whose gain chain
+the input-matrix schematic kept with a narrower fifth-stage pair and a
 wider fifth-stage tail (the input matrix's sizes are in Input matrix). Each
 was run on the offset and delay benches on 2026-12-20, the first three
 in a hand-written draft netlist, the rest in the schematic's writer, all
@@ -757,10 +1174,9 @@ Planted fault
 ``tests/faults/half_width_input_device.patch`` halves the width of ``Mina``,
 one device of the first stage's pair, in the schematic (64 um to 32 um), and
 its [[fault]] entry in ``signoff/injector.toml`` expects ``spec:offset_3sigma``
-to fail. The patch was written again against this schematic, whose sheet
-has the device at another line. ``signoff run signoff/injector.toml`` on
-2026-12-20 reported it caught, and the offset bench on the patched netlist
-gives 70.3 mV at tt with signoff's ngspice settings. The comparator's layout
+to fail. The patch was written against the input-matrix schematic's sheet
+and still applies to this one, whose first-stage column changed only in
+its tail and loads. The comparator's layout
 script will carry the same change when the layout is drawn.
 
 Cost

@@ -552,11 +552,14 @@ own delay decks at more current, and timed a start run. Its findings 28 to
      - The gain chain has a speed floor: more current took the 50 MHz ramp
        at ss_cold_low from 2.22 ns to about 1.3 ns and no further, against
        0.75 ns, and the kick's ramp passed 5 ns at the cold corners.
-     - Open. The chain behind the large first pair is the next comparator
-       issue. This change narrowed the fifth stage's pair (4 um to 2 um)
-       and widened its tail (6 um to 7 um) to hold the step delay with the
-       T-switches, which also shortened every ramp delay.
-     - the ramp-delay rows, listed as misses; the loop cases
+     - Out of reach at the cold corners for this chain, recorded. A
+       push-pull back end on a tail from IBIAS, a narrower second-stage
+       pair and a wider first stage bring the step, the kick and the
+       14.318 MHz ramp inside their rows at every CI corner, and the 50 MHz
+       ramp to 0.70 ns to 1.79 ns (sf_cold_low) against 0.75 ns; the
+       comparator guide (Speed) gives the analysis and five attempts, and
+       the row carries them as its out-of-reach record.
+     - the ramp-delay rows, delay_ramp50 listed as unmet; the loop cases
    * - 30
      - Major
      - A voltage lead on the threshold cannot stand in for a time lead: its
@@ -585,10 +588,17 @@ own delay decks at more current, and timed a start run. Its findings 28 to
      - No fixed time lead fits both ends of the corner spread: it must be at
        least the cold corners' lag less the limit and below the smallest
        delay at ff_hot_high.
-     - Open, for the comparator speed issue: narrow the spread behind the
-       large pair, then shift it with a lead, with a lower limit on any
-       ramp row that the lead makes negative.
-     - the ramp-delay rows at every corner
+     - Answered for the slow ramps. The push-pull back end narrowed the
+       kick's spread to 0.095 ns to 0.91 ns and the 14.318 MHz ramp's to
+       0.11 ns to 0.95 ns, and the fourth stage's lead is sized so that no
+       ramp delay is negative at any CI corner. The behavioural loop with
+       a time lead at the fixed-delay comparator's input keeps every case
+       with decisions at the crossing and loses the 3 mV fast ends with
+       decisions 0.5 ns early, so no row needs a lower limit past 0 ns.
+       The 50 MHz ramp's spread (0.70 ns to 1.79 ns) still exceeds what a
+       lead can shift (finding 29).
+     - the ramp-delay rows at every corner; ``lead_time_*`` in
+       ``make loop-study``
    * - 34
      - Major
      - The current budget was set per supply, but the full grid judges
@@ -628,3 +638,83 @@ own delay decks at more current, and timed a start run. Its findings 28 to
        less, and the loop tests that the start benches cover leave
        ``make test``.
      - the injector guide's cost table, when the injector exists
+
+Speed probes of the third review
+--------------------------------
+
+The third review also probed the chain behind the large first pair before
+the speed issue was written. Its findings 38 to 45 follow, with what the
+speed issue ran against each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 38
+     - Major
+     - Poly-resistor loads with a beta-multiplier bias held their own chain
+       within 0.46 ns over four corners, but the back end added 0.73 ns to
+       1.32 ns, so the 50 MHz ramp took 2.13 ns to 3.06 ns.
+     - Not adopted, as the review advised. The back end is the push-pull
+       stage instead, 0.49 ns to 0.68 ns on the kick at every CI corner
+       (the comparator guide, Speed).
+     - ``delay_back_kick_ns`` in the delay bench
+   * - 39
+     - Major
+     - The 64 um pair that holds the offset row costs 0.3 ns to 0.4 ns on
+       the 50 MHz ramp against a 16 um pair, and the back end carries most
+       of the rest.
+     - The pair is kept; the back end was rebuilt. On this schematic the
+       matrix and first stage take 0.53 ns to 0.81 ns of the 50 MHz ramp
+       and the back end 0.33 ns to 0.40 ns (the comparator guide, Speed).
+     - the ramp rows; the offset rows
+   * - 40
+     - Blocker
+     - The small-pair chain narrowed only the 50 MHz ramp; the kick took up
+       to 7.14 ns.
+     - No small-pair chain. On this schematic the kick takes at most
+       0.91 ns and the 14.318 MHz ramp at most 0.95 ns at every CI corner.
+     - the ramp rows
+   * - 41
+     - Major
+     - Stored offset charge droops by tens of millivolts over 3.4 us at the
+       hot corners.
+     - No storage.
+     - none needed
+   * - 42
+     - Major
+     - Offset storage hides the inverted swap bit.
+     - No storage; the large pair's offset keeps the fault visible.
+     - growth_mc under the swap fault, when the injector exists
+   * - 43
+     - Major
+     - Offset storage absorbs the half-width fault.
+     - No storage; ``tests/faults/half_width_input_device.patch`` is still
+       caught by offset_3sigma on this schematic.
+     - the [[fault]] entry in ``signoff/injector.toml``
+   * - 44
+     - Major
+     - Judging a stored offset needs a transient per mismatch sample.
+     - No storage.
+     - none needed
+   * - 45
+     - Major
+     - Tails from IBIAS with 8 um first-stage loads and a push-pull back
+       end flattened the delays but lost first-stage gain and so offset,
+       the fourth-stage lead went negative at the fast corners, and the
+       push-pull stage stopped short of the rails at ff_hot_high.
+     - The push-pull back end is kept, on a tail from IBIAS, with 1:1
+       mirrors whose diodes need little gate voltage; with 10 mV at the
+       input CMP comes within 14 mV and 22 mV of the rails at ff_hot_high
+       and 0.7 mV at tt (DC runs outside signoff); the gain stages keep the replica bias and their gain, and
+       the fourth stage's lead is sized to stay positive. Fixed tails on
+       the gain stages were tried twice and were slower (the comparator
+       guide, Speed, attempts 1 and 2); a lead in the third stage that acts
+       at the cold corners cost the offset row (attempt 4).
+     - the ramp rows, the offset rows and ``supply_ua`` at every corner
+

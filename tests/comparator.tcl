@@ -49,23 +49,26 @@ proc run_deck {name lines} {
 
 # Run the delay bench on the stand-in with its edge delays, and return the
 # output and the exit status
-proc delay_run {name first second edges still {draw 100u}} {
+proc delay_run {name first second edges still {draw 100u} {back_still 0}} {
     global root
     return [run_deck $name [list \
         ".param vdd=1.2 case_first=$first case_second=$second case_edges=$edges case_still=$still case_draw=$draw" \
+        ".param case_back=0.5n case_back_still=$back_still" \
         ".include [file join $root tests cases comparator_skewed.sp]" \
         ".include [file join $root benches delay.sp]"]]
 }
 
-# Expect every delay of the bench at the worse edge's delay
+# Expect every delay of the bench at the worse edge's delay, and the back
+# end's at that less the 0.5 ns by which the stand-in's back-end input lags
 proc expect_delays {name first second edges expected} {
     puts "  running $name"
     lassign [delay_run $name $first $second $edges 0] output status
-    foreach figure_name {delay_ns delay_kick_ns delay_ramp14_ns delay_ramp50_ns} {
+    foreach figure_name {delay_ns delay_kick_ns delay_ramp14_ns delay_ramp50_ns delay_back_kick_ns} {
+        set expected_here [expr {$figure_name eq "delay_back_kick_ns" ? $expected - 0.5 : $expected}]
         if {[catch {figure $output $figure_name} value]} {
             puts "fail ${name}_$figure_name: $value"
-        } elseif {abs($value - $expected) > 0.02} {
-            puts "fail ${name}_$figure_name: $value ns, expected $expected ns"
+        } elseif {abs($value - $expected_here) > 0.02} {
+            puts "fail ${name}_$figure_name: $value ns, expected $expected_here ns"
         } else {
             puts "pass ${name}_$figure_name: $value ns"
         }
@@ -97,6 +100,16 @@ if {[catch {figure $output delay_ns} value]} {
     puts "pass delay_still: no delay printed"
 } else {
     puts "fail delay_still: printed $value ns"
+}
+
+# A back end whose input never moves must give no back-end delay, and the
+# bench must not end cleanly
+puts "  running delay_back_still"
+lassign [delay_run delay_back_still 1n 2n 1 0 100u 1] output status
+if {[catch {figure $output delay_back_kick_ns} value]} {
+    puts "pass delay_back_still: no back-end delay printed"
+} else {
+    puts "fail delay_back_still: printed $value ns"
 }
 
 # Run the offset bench on the stand-in with a planted trip, drain voltages

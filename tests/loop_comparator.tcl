@@ -1,4 +1,4 @@
-# Loop cases around the transistor comparator at tt
+# Loop cases around the transistor comparator at tt and ss_cold_low
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root analysis loop_comparator.tcl]
@@ -21,11 +21,11 @@ proc judge {path output status seconds} {
     }
 }
 
-# Run only tt, because each 50 MHz case takes about five CPU minutes and CI
-# must end within an hour on two cores. make loop-comparator runs the three
-# device corners.
+# Run tt and ss_cold_low only, because each 50 MHz case takes about five CPU
+# minutes and CI must end within an hour on two cores. make loop-comparator
+# runs four device corners and one more offset.
 file delete -force $folder
-if {[catch {write_cases $folder [comparator_cases {tt} {0.1 3}]} paths]} {
+if {[catch {write_cases $folder [comparator_cases {tt ss_cold_low} {0.1 3}]} paths]} {
     puts "fail loop_comparator_decks: $paths"
 } else {
     puts "  [llength $paths] comparator loop cases, [loop::cores] at a time"

@@ -187,6 +187,48 @@ if {[catch {run_deck comparator_step $step_deck 120} result]} {
     }
 }
 
+# Check that the lead deck carries the loop model's lead lines unchanged,
+# then that the lead advances a slow ramp by tlead, which is how the network
+# was sized by hand (zero and pole lead_ratio apart, tlead between them)
+set lead_deck [file join $root tests cases lead_network.sp]
+if {[catch {
+    set channel [open $lead_deck]
+    set lead_deck_lines [split [read $channel] \n]
+    close $channel
+} message]} {
+    puts "fail lead_copy: $message"
+} else {
+    set lead_lines [lsearch -all -inline -regexp $model_lines {^([BRC]lead_|\.param tlead)}]
+    set missing {}
+    foreach line $lead_lines {
+        if {$line ni $lead_deck_lines} {
+            lappend missing $line
+        }
+    }
+    if {[llength $lead_lines] < 5} {
+        puts "fail lead_copy: only [llength $lead_lines] lead lines found in loop_ideal.sp"
+    } elseif {[llength $missing]} {
+        puts "fail lead_copy: lead_network.sp lacks [join $missing {; }]"
+    } else {
+        puts "pass lead_copy: [llength $lead_lines] lead lines match loop_ideal.sp"
+    }
+}
+if {[catch {run_deck lead_network $lead_deck 60} result]} {
+    foreach advance {1n 2n} {
+        puts "fail lead_advance_$advance: $result"
+    }
+} else {
+    set output [lindex $result 0]
+    foreach advance {1n 2n} hand {1.0 2.0} {
+        if {![regexp "advance_$advance = (\\S+)" $output -> deck] || ![string is double -strict $deck]} {
+            puts "fail lead_advance_$advance: no advance printed"
+            continue
+        }
+        check lead_advance_$advance [expr {abs($deck - $hand) <= 0.02 * $hand}] \
+            [format "%.3f ns simulated against %.3f ns by hand" $deck $hand]
+    }
+}
+
 # kick ramp of the loop at 50 MHz
 dict with kick {}
 set kick_deck [file join $folder kick.sp]

@@ -31,11 +31,14 @@
 * quench at the rise of EN, an ideal pull-up that stops below VDD
 .param quench_residual=0.6 rquench=50 tquench=1n
 
-* Comparator 1 has a fixed delay. Comparator 2 is two limiting stages with
+* Comparator 1 has a fixed delay, and with tlead above 0 a time lead at its
+* input (a ramp's decision comes tcomp - tlead after its crossing).
+* Comparator 2 is two limiting stages with
 * single poles and an inverter chain, with its bandwidth scaled by bandwidth.
 * Comparator 3 is the transistor comparator, biased by ibias.
 .param comparator_type=1 ibias=10u
 .param offset=0 lead=0 tcomp=0.5n kick_extra=0 sharpness=20u
+.param tlead=0 lead_ratio=3 lead_limit=5m
 .param stage_gain=20 stage_swing=0.3 pole1=100meg pole2=200meg bandwidth=1 tchain=0.2n
 
 * crystal constants for the figures
@@ -168,7 +171,19 @@ Cstage2 stage2 0 {1/(8*atan(1)*pole2*bandwidth)}
 Bcompare 0 compare I = 0.5 + 0.5*tanh(v(stage2)/sharpness)
 .model comparator_delay adc_bridge(in_low=0.5 in_high=0.5 rise_delay={tchain} fall_delay={tchain})
 .else
+.if (tlead > 0)
+* A time lead at the fixed-delay comparator's input: the input, limited to
+* lead_limit as the stages ahead of a lead limit it, through a zero and a
+* pole lead_ratio apart, so that a ramp is advanced by tlead and a step is
+* amplified lead_ratio times and then decays
+Blead_in lead_in 0 V = lead_limit*tanh((v(plus, minus) + offset)/lead_limit)
+Rlead_series lead_in lead_out {lead_ratio - 1}
+Clead_series lead_in lead_out {tlead/((lead_ratio - 1)*(1 - 1/lead_ratio))}
+Rlead_shunt lead_out 0 1
+Bcompare 0 compare I = 0.5 + 0.5*tanh(lead_ratio*v(lead_out)/sharpness)
+.else
 Bcompare 0 compare I = 0.5 + 0.5*tanh((v(plus, minus) + offset)/sharpness)
+.endif
 .model comparator_delay adc_bridge(in_low=0.5 in_high=0.5 rise_delay={tcomp} fall_delay={tcomp})
 .endif
 

@@ -129,16 +129,16 @@ set columns {
         Mref3  p 0.42 2 1   replica replica vmid vmid
     }
     {first stage} {
-        Mtail1 n 40 1 20    tail1 nbias vss vss
+        Mtail1 n 46 1 23    tail1 nbias vss vss
         Mina   n 64 2 16    d1 plus tail1 vss
         Minb   n 64 2 16    d2 minus tail1 vss
-        Mloada p 4.2 0.35 1 d1 vss vdd vdd
-        Mloadb p 4.2 0.35 1 d2 vss vdd vdd
+        Mloada p 4.83 0.35 1 d1 vss vdd vdd
+        Mloadb p 4.83 0.35 1 d2 vss vdd vdd
     }
     {second stage} {
         Mtail2 n 20 1 10    tail2 nbias vss vss
-        M2a    n 32 0.35 8  e1 d2 tail2 vss
-        M2b    n 32 0.35 8  e2 d1 tail2 vss
+        M2a    n 16 0.35 4  e1 d2 tail2 vss
+        M2b    n 16 0.35 4  e2 d1 tail2 vss
         M2loada p 2.1 0.35 1 e1 vss vdd vdd
         M2loadb p 2.1 0.35 1 e2 vss vdd vdd
     }
@@ -150,26 +150,26 @@ set columns {
         M3loadb p 1.05 0.35 1 f2 vss vdd vdd
     }
     {fourth stage and its lead} {
-        Mtail4a n 5 1 1     s4a nbias vss vss
-        Mtail4b n 5 1 1     s4b nbias vss vss
+        Mtail4a n 3.5 1 1   s4a nbias vss vss
+        Mtail4b n 3.5 1 1   s4b nbias vss vss
         M4a    n 4 0.35 1   h1 f2 s4a vss
         M4b    n 4 0.35 1   h2 f1 s4b vss
-        M4loada p 1.05 0.35 1 h1 vss vdd vdd
-        M4loadb p 1.05 0.35 1 h2 vss vdd vdd
+        M4loada p 0.74 0.35 1 h1 vss vdd vdd
+        M4loadb p 0.74 0.35 1 h2 vss vdd vdd
         Mrs4   n 1 1 1      s4a vdd s4b vss
-        Mcs4a  n 50 1 5     s4a vdd s4a vss
-        Mcs4b  n 50 1 5     s4b vdd s4b vss
+        Mcs4a  n 32 1 4     s4a vdd s4a vss
+        Mcs4b  n 32 1 4     s4b vdd s4b vss
     }
-    {output stage} {
-        Mtail5 n 7 1 3      tail5 nbias vss vss
-        M5a    n 2 0.35 1   o1 h2 tail5 vss
-        M5b    n 2 0.35 1   o2 h1 tail5 vss
-        M5mira p 2 0.35 1   o1 o1 vdd vdd
-        M5mirb p 2 0.35 1   o2 o1 vdd vdd
-        Mg1p   p 2 0.35 1   g1 o2 vdd vdd
-        Mg1n   n 1 0.35 1   g1 o2 vss vss
-        Moutp  p 4 0.35 1   cmp g1 vdd vdd
-        Moutn  n 2 0.35 1   cmp g1 vss vss
+    {push-pull output stage} {
+        Mtail5 n 9 1 3      tail5 ibias vss vss
+        M5a    n 2 0.35 1   pa h2 tail5 vss
+        M5b    n 2 0.35 1   pb h1 tail5 vss
+        M5pa   p 6 0.35 1   pa pa vdd vdd
+        M5pb   p 6 0.35 1   pb pb vdd vdd
+        M5po   p 6 0.35 1   cmp pa vdd vdd
+        M5pn   p 6 0.35 1   nn pb vdd vdd
+        M5nd   n 3 0.35 1   nn nn vss vss
+        M5no   n 3 0.35 1   cmp nn vss vss
     }
 }
 
@@ -201,7 +201,7 @@ proc terminal {x y dx dy net} {
 # sheet
 set label 0
 set sheet "v \{xschem version=3.4.7 file_version=1.2\n\}\nG \{\}\nK \{\}\nV \{\}\nS \{\}\nE \{\}\n"
-append sheet "T \{Comparator: input matrix of T-switches, four resistively loaded differential stages, the fourth with a lead, a mirror stage and two inverters. Written by schematic.tcl.\} 0 -200 0 0 0.5 0.5 \{\}\n"
+append sheet "T \{Comparator: input matrix of T-switches, four resistively loaded differential stages, the fourth with a lead, and a push-pull stage that drives CMP. Written by schematic.tcl.\} 0 -200 0 0 0.5 0.5 \{\}\n"
 
 # ports
 set y 0
