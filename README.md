@@ -40,7 +40,7 @@ On a fresh machine two commands are needed:
 `kusel/check.tcl` on the test cells, and `make analysis` prints the injector's
 hand analysis (`doc/analysis.rst` explains it). `make loop-study` runs the
 behavioural loop over the candidates of the loop architecture, about 20 CPU
-minutes for each candidate's 48 cases (12 minutes for each of the five
+minutes for each candidate's 48 cases (13 CPU minutes for each of the five
 time-lead candidates in a run on 2026-12-21), and `make loop-comparator`
 runs the loop around the transistor comparator at four device corners, about
 three and a quarter CPU hours (197 CPU minutes in a run on 2026-12-21). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
