@@ -573,8 +573,9 @@ push-pull stage (Topology) on a tail of 43 uA from IBIAS at every corner
 takes 0.49 ns to 0.68 ns (``delay_back_kick_ns``, Figures). It brought the
 kick and the 14.318 MHz ramp inside their rows at every corner; the step
 needed the second stage's narrower pair and the first stage's wider loads
-as well (below). A back-end tail of 33 uA to 37 uA would have saved 16 uA
-to 24 uA of supply but put the step at sf_cold_low back over 2.5 ns.
+as well (below). On attempt 3's chain a back-end tail of 34 uA or 36 uA
+saved 20 uA or 15 uA at fs, 85 C, 1.3 V but put the step at sf_cold_low at
+2.54 ns or 2.52 ns.
 
 **Bias.** A stage with loads in triode delays a ramp by about its loads'
 resistance times its output node's capacitance; its tail current sets only
@@ -648,7 +649,8 @@ lead returns nothing, for 1.67 ns; the falling ramp takes 1.79 ns, against
   nodes' capacitance. Halving it at the same gain needs loads of half the
   resistance, so twice the current at sf_cold_low; the replica gives
   ff_hot_high 2.6 times the current of sf_cold_low, so the first tail would
-  carry about 600 uA there and the comparator about 1.3 mA against 742 uA.
+  carry about 600 uA there and the comparator about 1.3 mA against 742 uA
+  (an estimate from the currents above, not a run).
   Fixed tails do not change that ratio usefully (attempts 1 and 2).
 - Fewer stages with more gain each cost more: with L of 0.35 um or more each
   stage costs about 0.07 ns to 0.16 ns for each unit of its gain at
@@ -688,12 +690,12 @@ corners outside signoff with signoff's corner decks and ngspice settings
    other five corners) and the step 0.89 ns to 2.11 ns, with every ramp
    delay at least 0.09 ns. But the resistor degenerates the third stage to
    a gain of 0.65 at DC (3.80 without it), the gain ahead of the back end
-   falls from 38 to 6, and ``signoff sim`` gave an offset sigma of 4.16 mV
+   falls from 38 to 7, and ``signoff sim`` gave an offset sigma of 4.16 mV
    over its 30 samples (mean minus three sigma -13.5 mV) against 2 mV.
-   Leads that degenerate less (a resistor of 1.5 um to 3 um by 1 um,
-   capacitors of 15 um to 40 um, third-stage gain 1.4 to 2.1 at DC)
-   advanced less than the fourth stage's lead alone: the 14.318 MHz ramp
-   took 1.29 ns to 1.67 ns at sf_cold_low. Wider fourth-stage and back-end
+   Third-stage leads that degenerate less (a resistor of 1.5 um to 3 um by
+   1 um, capacitors of 15 um to 40 um, third-stage gain 1.4 to 2.1 at DC),
+   with the fourth stage's capacitors at 5 um to 15 um, advanced less: the
+   14.318 MHz ramp took 1.29 ns to 1.64 ns at sf_cold_low, past its row. Wider fourth-stage and back-end
    pairs (16 um and 8 um at L 0.7 um) behind the strong lead left the offset
    sigma at 3.47 mV and took the step to 5.97 ns at sf_cold_low.
 5. This schematic: attempt 3 with the fourth stage at 0.7 times the current
