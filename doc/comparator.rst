@@ -1178,26 +1178,29 @@ one device of the first stage's pair, in the schematic (64 um to 32 um), and
 its [[fault]] entry in ``signoff/injector.toml`` expects ``spec:offset_3sigma``
 to fail. The patch was written against the input-matrix schematic's sheet
 and still applies to this one, whose first-stage column changed only in
-its tail and loads. The comparator's layout
+its tail and loads. ``signoff run signoff/injector.toml``, in a run of
+``.ci/run`` on a clean clone of this change (2026-12-21), reported it
+caught: mean plus and minus three sigma of 66.1 mV and 83.8 mV over the 30
+samples on the patched schematic, against 6 mV. The comparator's layout
 script will carry the same change when the layout is drawn.
 
 Cost
 ----
 
-In ``make``, the injector's signoff run (the offset bench 31 times and the
-delay bench at eight corners, then the same again on a clean copy and the
-offset samples on the planted fault) took 14.7 CPU minutes, 2 minutes 22 s
-on eight cores, in a run of ``make signoff`` on 2026-12-20. In
-``make test``, ``tests/comparator.tcl`` takes about one CPU minute and
-``tests/loop_comparator.tcl`` about 18 CPU minutes (four 50 MHz cases of
-186 s to 221 s and four 14.318 MHz cases of 69 s to 78 s in the two-core CI
-run below). The loop cases at the other corners are left to
-``make loop-comparator`` to keep CI within an hour on two cores; that design
-run took 132 CPU minutes. The run of ``signoff sim`` on the full grid took
-16.5 CPU minutes and is not part of CI.
+In ``make test``, ``tests/comparator.tcl`` takes about one and a half CPU
+minutes and ``tests/loop_comparator.tcl`` 47.4 CPU minutes: eight 50 MHz
+cases of 239 s to 271 s each and eight 14.318 MHz cases of 80 s to 118 s, in
+the six-core run of ``.ci/run`` below, and 241 s to 291 s for the 50 MHz
+cases in the two-core run. One 50 MHz loop case with this comparator thus
+takes 240 s to 290 s, against 333 s for the one that the third review
+timed. The loop cases at ff_hot_high and tt_hot_res_high, and those
+with 1 mV, are left to ``make loop-comparator`` to keep CI within an hour on
+two cores; that design run took 197 CPU minutes. The run of ``signoff sim``
+on the full grid is not part of CI.
 
-``.ci/run`` on a fresh clone of this change, held to two cores
-(``taskset -c 0,1``) with an empty HOME, took 1533 s (25.6 minutes, 47.5 CPU
-minutes) on 2026-12-20, against 47 minutes for the second schematic's
-change, whose loop cases took five to six minutes each at 50 MHz and two and
-a half at 14.318 MHz in that run.
+``.ci/run`` on a clean clone of this change with an empty HOME, held to six
+cores (``taskset -c 2-7``), took 18 minutes 38 s and 84.4 CPU minutes on
+2026-12-21; the same on two cores (``taskset -c 0,1``), run at the same
+time, took 44 minutes 18 s and 84.5 CPU minutes. The input-matrix schematic's change took 25.6 minutes
+on two cores (47.5 CPU minutes); the difference is the eight loop cases at
+ss_cold_low that ``make test`` now runs.
