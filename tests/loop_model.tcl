@@ -138,32 +138,43 @@ check kick_bound_doubled [expr {![dict get [compare_kick $doubled] pass]}] "a do
 set reversed "ramp_kick_mv_ns = [expr {-$hand}]\nkick_crossing_ns = 10.9"
 check kick_bound_reversed [expr {![dict get [compare_kick $reversed] pass]}] "a ramp of the wrong sign is refused"
 
-# Check that the step deck carries the loop model's stage lines unchanged
-if {[catch {
-    set channel [open $model]
-    set model_lines [split [read $channel] \n]
-    close $channel
-    set channel [open $step_deck]
-    set deck_lines [split [read $channel] \n]
-    close $channel
-} message]} {
-    puts "fail comparator_copy: $message"
-} else {
-    set stage_lines [lsearch -all -inline -regexp $model_lines {^([BRC]stage|\.param stage_gain)}]
+# Compare a deck with the loop model's lines that match a pattern, of which
+# there must be at least a given number, and return pass or fail with the
+# reason
+proc copy_verdict {deck pattern least} {
+    global model
+    if {[catch {
+        set channel [open $model]
+        set model_lines [split [read $channel] \n]
+        close $channel
+        set channel [open $deck]
+        set deck_lines [split [read $channel] \n]
+        close $channel
+    } message]} {
+        return [list fail $message]
+    }
+    set copied [lsearch -all -inline -regexp $model_lines $pattern]
     set missing {}
-    foreach line $stage_lines {
+    foreach line $copied {
         if {$line ni $deck_lines} {
             lappend missing $line
         }
     }
-    if {[llength $stage_lines] < 7} {
-        puts "fail comparator_copy: only [llength $stage_lines] stage lines found in loop_ideal.sp"
+    if {[llength $copied] < $least} {
+        return [list fail "only [llength $copied] such lines found in loop_ideal.sp"]
     } elseif {[llength $missing]} {
-        puts "fail comparator_copy: comparator_step.sp lacks [join $missing {; }]"
-    } else {
-        puts "pass comparator_copy: [llength $stage_lines] stage lines match loop_ideal.sp"
+        return [list fail "[file tail $deck] lacks [join $missing {; }]"]
     }
+    return [list pass "[llength $copied] lines match loop_ideal.sp"]
 }
+
+# Check that a deck carries the loop model's lines unchanged
+proc check_copy {name deck pattern least} {
+    lassign [copy_verdict $deck $pattern $least] verdict reason
+    puts "$verdict $name: $reason"
+}
+
+check_copy comparator_copy $step_deck {^([BRC]stage|\.param stage_gain)} 7
 
 # step delay of comparator 2 at 10 mV
 if {[catch {run_deck comparator_step $step_deck 120} result]} {
@@ -191,27 +202,20 @@ if {[catch {run_deck comparator_step $step_deck 120} result]} {
 # then that the lead advances a slow ramp by tlead, which is how the network
 # was sized by hand (zero and pole lead_ratio apart, tlead between them)
 set lead_deck [file join $root tests cases lead_network.sp]
-if {[catch {
-    set channel [open $lead_deck]
-    set lead_deck_lines [split [read $channel] \n]
-    close $channel
-} message]} {
-    puts "fail lead_copy: $message"
-} else {
-    set lead_lines [lsearch -all -inline -regexp $model_lines {^([BRC]lead_|\.param tlead)}]
-    set missing {}
-    foreach line $lead_lines {
-        if {$line ni $lead_deck_lines} {
-            lappend missing $line
-        }
-    }
-    if {[llength $lead_lines] < 5} {
-        puts "fail lead_copy: only [llength $lead_lines] lead lines found in loop_ideal.sp"
-    } elseif {[llength $missing]} {
-        puts "fail lead_copy: lead_network.sp lacks [join $missing {; }]"
-    } else {
-        puts "pass lead_copy: [llength $lead_lines] lead lines match loop_ideal.sp"
-    }
+check_copy lead_copy $lead_deck {^([BRC]lead_|\.param tlead)} 5
+
+# A deck that lost one of the lead's lines, and one that is not there, must
+# both be refused
+set channel [open $lead_deck]
+set lead_text [read $channel]
+close $channel
+set short_deck [file join $folder lead_network_short.sp]
+set channel [open $short_deck w]
+puts -nonewline $channel [regsub -line {^Rlead_shunt .*$} $lead_text {}]
+close $channel
+foreach {name deck} [list lead_copy_short $short_deck lead_copy_absent [file join $folder no_such_deck.sp]] {
+    lassign [copy_verdict $deck {^([BRC]lead_|\.param tlead)} 5] verdict reason
+    check $name [expr {$verdict eq "fail"}] "refused: $reason"
 }
 if {[catch {run_deck lead_network $lead_deck 60} result]} {
     foreach advance {1n 2n} {
