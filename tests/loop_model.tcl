@@ -202,7 +202,8 @@ if {[catch {run_deck comparator_step $step_deck 120} result]} {
 # then that the lead advances a slow ramp by tlead, which is how the network
 # was sized by hand (zero and pole lead_ratio apart, tlead between them)
 set lead_deck [file join $root tests cases lead_network.sp]
-check_copy lead_copy $lead_deck {^([BRC]lead_|\.param tlead)} 5
+set lead_pattern {^([BRC]lead_|\.param tlead)}
+check_copy lead_copy $lead_deck $lead_pattern 5
 
 # A deck that lost one of the lead's lines, and one that is not there, must
 # both be refused
@@ -214,7 +215,7 @@ set channel [open $short_deck w]
 puts -nonewline $channel [regsub -line {^Rlead_shunt .*$} $lead_text {}]
 close $channel
 foreach {name deck} [list lead_copy_short $short_deck lead_copy_absent [file join $folder no_such_deck.sp]] {
-    lassign [copy_verdict $deck {^([BRC]lead_|\.param tlead)} 5] verdict reason
+    lassign [copy_verdict $deck $lead_pattern 5] verdict reason
     check $name [expr {$verdict eq "fail"}] "refused: $reason"
 }
 if {[catch {run_deck lead_network $lead_deck 60} result]} {
