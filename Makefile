@@ -2,12 +2,12 @@
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PRIMITIVE_CELLS = cc_pair_tc guard_ring_tc mirror_tc switch_array_tc
-CELLS = $(PRIMITIVE_CELLS)
+CELLS = $(PRIMITIVE_CELLS) comparator
 NETLIST_CELLS = $(PRIMITIVE_CELLS) comparator
 KUSEL = $(wildcard kusel/*.tcl)
-LAYOUT_CHECKS = cc_pair_tc:d1:d2 guard_ring_tc:d1:d2 mirror_tc:din:dout switch_array_tc
+LAYOUT_CHECKS = cc_pair_tc:d1:d2 guard_ring_tc:d1:d2 mirror_tc:din:dout switch_array_tc comparator:d1:d2
 
-.PHONY: all layouts netlists signoff release test check-layout analysis loop-study loop-comparator clean
+.PHONY: all layouts netlists signoff release test check-layout analysis loop-study loop-comparator loop-comparator-extracted clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -43,6 +43,10 @@ loop-study:
 
 loop-comparator: netlists
 	tclsh analysis/loop_comparator.tcl
+
+loop-comparator-extracted: layouts netlists
+	signoff extract signoff/injector.toml comparator
+	tclsh analysis/loop_comparator.tcl extracted
 
 check-layout: layouts
 	CHECKS="$(LAYOUT_CHECKS)" $(MAGIC) cells/check.tcl </dev/null

@@ -6,6 +6,7 @@ namespace eval loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable model [file join $root benches model loop_ideal.sp]
     variable comparator_model [file join $root benches model loop_comparator.sp]
+    variable comparator_netlist [file join $root build netlist comparator.spice]
 
     # device corners of the transistor comparator: kit section and temperature
     variable device_corners {tt {tt 27} ss_cold_low {ss -40} ff_hot_high {ff 85} tt_hot_res_high {tt 85}}
@@ -81,13 +82,21 @@ proc loop::write_deck {folder name parameters {lines {}}} {
 }
 
 # Write a deck of the loop around the transistor comparator at a device
-# corner, and return its path. The deck loads the kit's models after the
-# loop, which must come first.
-proc loop::write_comparator_deck {folder name corner parameters} {
+# corner, and return its path. The comparator is the schematic's netlist, or
+# another one given, such as the extracted comparator. The deck loads the
+# kit's models after the loop, which must come first.
+proc loop::write_comparator_deck {folder name corner parameters {netlist ""}} {
     variable comparator_model
+    variable comparator_netlist
     variable device_corners
+    if {$netlist eq ""} {
+        set netlist $comparator_netlist
+    }
     if {![dict exists $device_corners $corner]} {
         error "unknown device corner \"$corner\""
+    }
+    if {![file isfile $netlist]} {
+        error "no comparator netlist at $netlist"
     }
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set"
@@ -105,6 +114,7 @@ proc loop::write_comparator_deck {folder name corner parameters} {
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel "* $name at $corner"
+    puts $channel ".include [file normalize $netlist]"
     puts $channel ".include $comparator_model"
     puts $channel ".lib $library $section"
     puts $channel ".temp $temperature"

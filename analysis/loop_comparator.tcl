@@ -28,20 +28,44 @@ proc comparator_cases {corners offsets} {
 }
 
 # Write the decks of a set of cases and return their paths
-proc write_cases {folder cases} {
+proc write_cases {folder cases {netlist ""}} {
     set paths {}
     foreach {name corner parameters} $cases {
-        lappend paths [loop::write_comparator_deck $folder $name $corner $parameters]
+        lappend paths [loop::write_comparator_deck $folder $name $corner $parameters $netlist]
     }
     return $paths
 }
 
-# Design run over four device corners, when run as a script
+# Design run over four device corners on the schematic, or with "extracted"
+# over three corners on the extracted comparator, when run as a script
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    set folder [file join $loop::root build loop_comparator]
+    if {$::argv eq "extracted"} {
+        set folder [file join $loop::root build loop_comparator_extracted]
+        set corners {tt ss_cold_low ff_hot_high}
+        set netlist [file join $loop::root build extracted comparator.spice]
+    } elseif {$::argv eq ""} {
+        set folder [file join $loop::root build loop_comparator]
+        set corners {ff_hot_high tt_hot_res_high tt ss_cold_low}
+        set netlist ""
+    } else {
+        puts stderr "usage: tclsh analysis/loop_comparator.tcl ?extracted?"
+        exit 2
+    }
     file delete -force $folder
-    set cases [comparator_cases {ff_hot_high tt_hot_res_high tt ss_cold_low} {0.1 1 3}]
-    set paths [write_cases $folder $cases]
+    file mkdir $folder
+
+    # keep a copy of the comparator, so that a later build cannot change it
+    # under the runs
+    if {$netlist ne ""} {
+        if {![file isfile $netlist]} {
+            puts stderr "no extracted comparator at $netlist"
+            exit 1
+        }
+        file copy $netlist [file join $folder comparator.spice]
+        set netlist [file join $folder comparator.spice]
+    }
+    set cases [comparator_cases $corners {0.1 1 3}]
+    set paths [write_cases $folder $cases $netlist]
     set results {}
     proc record {path output status seconds} {
         global results

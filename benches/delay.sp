@@ -57,28 +57,50 @@ set num_threads=1
 let half = supply/2
 
 * supply current with both inputs at VDD, IBIAS included
-dc vstimulus 0 0 1m
+alter vstimulus dc = 0
+op
 let supply_ua = -1e6*i(vsupply)
 print supply_ua
 
-* find the trip point: a coarse sweep, then two finer ones around the last
-* crossing, which end in 1 uV steps
-dc vstimulus -30m 30m 1m
-meas dc coarse when v(cmp)=half cross=1
-let low = coarse - 1m
-let high = coarse + 1m
-dc vstimulus $&low $&high 20u
-meas dc medium when v(cmp)=half cross=1
-let low = medium - 50u
-let high = medium + 50u
-dc vstimulus $&low $&high 1u
-meas dc trip_found when v(cmp)=half cross=1
+* Find the trip point by bisection on operating points: 16 halvings of
+* 60 mV end within 0.92 uV. The offset bench gives the reason, and the
+* bounds are kept as shell variables because every operating point starts a
+* new plot.
+set low = -30m
+set high = 30m
+alter vstimulus dc = $low
+op
+let side = v(cmp) gt supply/2
+set low_side = "$&side"
+alter vstimulus dc = $high
+op
+let side = v(cmp) gt supply/2
+if side eq $low_side
+  echo "delay: CMP stays on one side of half the supply from -30 mV to 30 mV"
+  quit 1
+end
+repeat 16
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alter vstimulus dc = $middle
+  op
+  let side = v(cmp) gt supply/2
+  if side eq $low_side
+    set low = "$middle"
+  else
+    set high = "$middle"
+  end
+end
+let trip_found = ($low + $high)/2
+print trip_found
+set trip_value = "$&trip_found"
 
-* the back end's own trip: its input, h1 - h2, where CMP is at half supply
-let back_input = v(xdut.h1) - v(xdut.h2)
-meas dc back_trip find back_input at=$&trip_found
+* the back end's own trip: its input, h1 - h2, at the trip point
+alter vstimulus dc = $trip_value
+op
+let back_trip = v(xdut.h1) - v(xdut.h2)
 set back_trip_value = "$&back_trip"
-alterparam trip = $&trip_found
+alterparam trip = $trip_value
 reset
 
 * steps and ramps

@@ -4,18 +4,17 @@ Comparator
 The comparator decides when the current in the sense switch that is on
 reverses. It compares the on-side crystal node with the Kelvin VDD of that
 side's sense switch, and drives ``CMP`` high when its ``+`` input is above its
-``-`` input. The schematic meets the offset rows, the headroom row, the
-leak and supply rows, the 10 mV step delay, the kick's ramp and the
-14.318 MHz ramp at every CI corner. It misses the 50 MHz ramp at every
-corner but ff_hot_high (1.79 ns at sf_cold_low against 0.75 ns), which the
-section Speed records as out of reach for this chain with its analysis and
-five attempts, and the loop keeps its margins in 36 of its 48 cases. The
-gain chain is the second schematic's with a narrower second-stage pair, a
-wider first stage, a smaller fourth stage and a push-pull output stage in
-place of the mirror stage and its inverters, behind an input matrix of
-T-switches that keeps the leak that it draws from the selected crystal node
-inside the 0.1 mV row. The figures below say where it stands, and every row
-and loop case that it misses is in ``signoff/pending``.
+``-`` input. It is drawn from kusel's generators and signed off on Magic's
+extraction of its layout: drc, lvs and pex pass, and the offset rows, the
+headroom row, the leak and supply rows and the kick's ramp are met at every
+CI corner. The wiring slows the rest of the chain, and the drawn comparator
+misses the 10 mV step delay and the 14.318 MHz ramp at five of the eight
+corners and the 50 MHz ramp at all of them (Figures, Layout). Its gain chain
+is a large first pair, three resistively loaded stages, the last with a
+lead, and a push-pull output stage, behind an input matrix of T-switches
+that keeps the leak that it draws from the selected crystal node inside the
+0.1 mV row. Every row and loop case that it misses is in
+``signoff/pending``.
 
 Pins
 ----
@@ -59,12 +58,12 @@ draws its leak out of the selected node through the sense switch (Input
 matrix below).
 
 The first stage is an n-channel pair (W 64 um, L 2 um, 16 fingers, the size
-of the pair test cell) into two p-channel loads in triode (W 4.83 um,
-L 0.35 um) with their gates at VSS. A load in triode with an overdrive of
+of the pair test cell) into two p-channel loads in triode (W 4.48 um,
+L 0.35 um, 4 fingers) with their gates at VSS. A load in triode with an overdrive of
 about 0.7 V is a resistor whose mismatch is its threshold mismatch divided by
 that overdrive, so it adds little offset, and the stage has no common-mode
 loop to slow it. The drains sit where the tail current times the loads'
-resistance puts them, and that is held by a replica: one load of 0.84 um
+resistance puts them, and that is held by a replica: one load of 0.78 um
 carries the current of a tail of 4 um, and an amplifier
 compares its drain with a reference and sets the gate of every tail, so that
 each stage's drains sit at the reference. The reference is a third of the way
@@ -74,7 +73,10 @@ drains near VDD - 0.21 V at tt. The tail currents therefore follow the
 loads' resistance over the corners: 216 uA in the first stage at tt, 117 uA
 at sf_cold_low and 302 uA at ff_hot_high (operating points at the trip
 point, outside signoff with its corner decks and ngspice settings,
-2026-12-21).
+2026-12-21, on the schematic before the layout changed the loads and the
+replica load and gave every device the kit's source and drain resistance;
+together those changes moved the supply current by at most 2.1 % over the
+CI corners).
 
 The second, third and fourth stages are smaller copies of the first, each
 with loads in triode scaled to its current. At the trip point at tt the
@@ -129,36 +131,44 @@ Devices
        8 / 0.35; pull-up NAND pfet 4 twice, nfet 4 twice / 0.35
    * - bias, replica and reference
      - mirror nfet 2 / 1; amplifier nfet 8 / 1, 2 on an nfet 2 / 1 tail,
-       pfet mirror 8 / 0.35, 2; replica load pfet 0.84 / 0.35 on an nfet
+       pfet mirror 8 / 0.35, 2; replica load pfet 0.78 / 0.35 on an nfet
        4 / 1; reference source follower nfet 4 / 2 on an nfet 1.25 / 1, and
        pfet 0.42 / 2 three times
    * - first stage
-     - tail nfet 46 / 1, 23; pair nfet 64 / 2, 16; loads pfet 4.83 / 0.35
+     - tail nfet 46 / 1, 23; pair nfet 64 / 2, 16; loads pfet 4.48 / 0.35, 4
    * - second stage
-     - tail nfet 20 / 1, 10; pair nfet 16 / 0.35, 4; loads pfet 2.1 / 0.35
+     - tail nfet 20 / 1, 10; pair nfet 16 / 0.35, 4; loads pfet 2.1 / 0.35, 2
    * - third stage
-     - tail nfet 10 / 1, 5; pair nfet 8 / 0.35, 2; loads pfet 1.05 / 0.35
+     - tail nfet 10 / 1, 5; pair nfet 8 / 0.35, 2; loads pfet 1.05 / 0.35, 2
    * - fourth stage and its lead
-     - tails nfet 3.5 / 1 twice; pair nfet 4 / 0.35; loads pfet 0.74 / 0.35;
+     - tails nfet 3.5 / 1 twice; pair nfet 4 / 0.35, 2; loads pfet 0.74 / 0.35;
        resistor nfet 1 / 1; capacitors nfet 32 / 1, 4 twice
    * - push-pull output stage
-     - tail nfet 9 / 1, 3 from IBIAS; pair nfet 2 / 0.35; diodes and their
-       mirrors pfet 6 / 0.35 four times; n-channel diode and mirror nfet
-       3 / 0.35
+     - tail nfet 9 / 1, 3 from IBIAS; pair nfet 2 / 0.35, 2; diodes and
+       their mirrors pfet 6 / 0.35, 2 four times; n-channel diode and mirror
+       nfet 3 / 0.35, 2
 
 Benches
 -------
 
-``benches/offset.sp`` sweeps XA around its Kelvin VDD with OFS and SWAP low,
-first in 5 mV steps over 100 mV each way, then in 0.2 mV steps over 5 mV
-each side of that crossing and in 5 uV steps over 0.25 mV each side of the
-next, and reports the trip point (``offset_mv``). At that point it reports
-the least VDS minus VDSAT of the input pair and its tail (``headroom_mv``),
-the first-stage devices that must stay in saturation; the loads are in
-triode by design, and the first schematic's figure, which also read its
-current-source loads, is not comparable. The figure reads the devices by
-their schematic names, so the extracted comparator will need another way to
-find them.
+``benches/offset.sp`` moves XA around its Kelvin VDD with OFS and SWAP low
+and finds the trip point (``offset_mv``) by bisection on operating points:
+the two ends, 100 mV each way, must leave CMP on opposite sides of half the
+supply, or the bench prints no offset, and 16 halvings end within 3.1 uV.
+At that point it reports the least VDS minus VDSAT of the input pair and its
+tail (``headroom_mv``), the first-stage devices that must stay in
+saturation; the loads are in triode by design. The extracted comparator has
+one device for every finger under names of Magic's, so the bench reads
+copies: three kit devices of the pair's and the tail's sizes whose
+terminals follow the comparator's nets ``plus``, ``minus``, ``d1``, ``d2``,
+``tail1`` and ``nbias`` through voltage-controlled sources, which load
+nothing. On the schematic the copies read what the devices themselves read,
+to within 0.2 uV at tt, ss_cold_low and ff_hot_high with the schematic's
+earlier source and drain resistance and to seven digits at tt with the
+present one. The copies come after
+the comparator in the deck, because each draws its own mismatch and would
+otherwise shift the comparator's samples; under mismatch they may read a
+millivolt away from the devices, and no row samples the headroom.
 
 The offset bench then feeds XA from its Kelvin VDD through 979 ohm, the
 largest sense resistance of the loop (the 14.318 MHz start code of 833 ohm
@@ -171,8 +181,8 @@ configurations.
 
 ``benches/delay.sp`` first reports the supply current at an operating point
 with both inputs at VDD (``supply_ua``, the 10 uA into IBIAS included), then
-finds the trip point in the same way as the offset bench, in steps of 1 mV,
-20 uV and 1 uV, applies a step from 100 mV below it to 10 mV past it in each
+finds the trip point by bisection in the same way, over 30 mV each way and
+within 0.92 uV, applies a step from 100 mV below it to 10 mV past it in each
 direction (``delay_ns``), and then ramps up and down through it at the
 loop's slopes of 0.081, 0.594 and 9.13 mV/ns (the hand analysis, Comparator
 in the loop), between 10 mV on each side, or 3 mV for the slow kick ramp.
@@ -185,43 +195,49 @@ push-pull stage's mirrors at half their full current each.
 
 The delay bench also prints the back end's own delay on the kick,
 ``delay_back_kick_ns``: at the trip point it reads the back end's input
-(the fourth stage's outputs ``h1`` less ``h2``), and on the kick's ramp it
-times CMP from that input's passing the same value, worse edge. It reads
-the schematic's net names, so the extracted comparator will need those nets
-labelled. No row holds it; it shows where the chain's time goes (Speed).
+(the fourth stage's outputs ``h1`` less ``h2``, which the layout labels),
+and on the kick's ramp it times CMP from that input's passing the same
+value, worse edge. No row holds it; it shows where the chain's time goes
+(Speed, Layout).
+
+Both trip searches were DC sweeps until the layout. On the extracted
+comparator a sweep converged slowly in signoff's HSPICE compatibility mode
+(151 gmin-stepping starts in one offset run, about 0.3 s a point), and the
+offset bench took 81 s and the delay bench 193 s at tt, against 4 s and 16 s
+on the schematic; without that mode the same offset run took 4.6 s.
+Separate operating points converge at once. With the bisection the offset
+bench takes 7.8 s and the delay bench 55 s on the extracted comparator at
+tt. Against the sweeps the trip points moved by 0.7 uV (offset, extracted,
+tt), 0.4 uV (offset, schematic, tt) and 0.05 uV (delay, extracted, tt), and
+the kick's delay by 0.6 ps.
 
 ``tests/comparator.tcl`` runs the delay bench on a stand-in with known
 unequal edge delays, in both orders, and checks that the worse edge is
 reported, also for the back end, whose stand-in input lags the input by
 0.5 ns, that a stand-in that never switches gives no figure, nor one whose
-back-end input never moves, and that a
-planted supply draw of 123.4 uA and of 687.6 uA reads with the 10 uA of
-IBIAS added. It runs the offset bench on a stand-in with a planted trip
-point of each sign, which it must read within 5 uV, on one that never
-switches, which must give no figure, and on three kit devices at one bias
-whose drains are set so that the least margin sits at each of the three in
-turn, which the headroom must pick. For the leak it plants a current drawn
-from XA in each of the four states, the largest in each position in turn,
-one drawn into XA, and one of 103 nA that reads just past the row, each to
-be read within 0.5 uV. Its last case is the single-switch matrix (Input
-matrix).
-
-Both searches replaced single sweeps in 10 uV and 20 uV steps, which cost
-more than half of the benches' run time in signoff's compatibility mode.
-On the schematic of the change that made them, the offsets agreed with the
-old search within 2 uV (5 mismatch samples), and the kick's delay moved by
-up to 0.1 ns at ss_cold_low, because 20 uV steps put the trip point up to 10 uV off and
-the kick's ramp passes 10 uV in 0.12 ns.
+back-end input never moves, and that a planted supply draw of 123.4 uA and
+of 687.6 uA reads with the 10 uA of IBIAS added. It runs the offset bench on
+a stand-in with a planted trip point of each sign, which it must read within
+5 uV, and on one that never switches, which must give no figure. For the
+headroom the stand-in holds ``plus``, ``minus``, ``d1``, ``d2``, ``tail1``
+and ``nbias`` at planted voltages that put the least margin on each of the
+three devices in turn, with 10 mV between them, and one case just past the
+50 mV row; a reference deck of bare kit devices at the same voltages gives
+each case's expected figure, which the bench must match within 0.01 mV. A
+stand-in that lost ``tail1`` must void the run. For the leak it plants a
+current drawn from XA in each of the four states, the largest in each
+position in turn, one drawn into XA, and one of 103 nA that reads just past
+the row, each to be read within 0.5 uV. Its last case is the single-switch
+matrix (Input matrix).
 
 Figures
 -------
 
-These figures are from one run of ``signoff sim signoff/injector.toml offset
-delay --samples 30`` on the schematic of this change (2026-12-21), which
-simulates the offset and delay benches at every CI corner and both at 30
-mismatch samples at tt, with the decks and settings of ``signoff run``.
-Offsets are the plain runs. The back end's delay on the kick is printed
-without a row.
+The figures below are the drawn comparator's, from one run of ``signoff run
+signoff/injector.toml`` (2026-12-21), which simulates the offset and delay
+benches on Magic's extraction of the layout at every CI corner and the
+offset bench at 30 mismatch samples at tt. Offsets are the plain runs. The
+back end's delay on the kick is printed without a row.
 
 .. list-table::
    :header-rows: 1
@@ -237,84 +253,84 @@ without a row.
      - Supply (uA)
      - Leak (mV)
    * - tt
-     - -0.14
-     - 333.6
-     - 1.60
-     - 0.30
-     - 0.54
-     - 0.31
-     - 0.95
-     - 520.6
+     - -0.17
+     - 332.0
+     - 2.30
+     - 0.88
+     - 1.02
+     - 0.87
+     - 1.58
+     - 518.3
      - 0.000
    * - ss_cold_low
-     - -0.16
-     - 294.0
-     - 2.24
-     - 0.88
-     - 0.56
-     - 0.88
-     - 1.62
-     - 343.8
+     - -0.18
+     - 298.3
+     - 3.41
+     - 1.92
+     - 1.07
+     - 1.82
+     - 2.53
+     - 331.1
      - 0.000
    * - ss_hot_low
-     - -0.33
-     - 272.8
-     - 2.17
-     - 0.33
-     - 0.68
-     - 0.38
-     - 1.34
-     - 375.2
+     - -0.39
+     - 278.1
+     - 3.23
+     - 1.10
+     - 1.23
+     - 1.14
+     - 2.20
+     - 363.6
      - 0.000
    * - ff_hot_high
      - 0.06
-     - 265.5
-     - 1.39
-     - 0.09
-     - 0.53
-     - 0.11
-     - 0.70
-     - 710.9
+     - 248.7
+     - 1.89
+     - 0.49
+     - 0.99
+     - 0.50
+     - 1.21
+     - 725.7
      - 0.008
    * - sf_cold_low
      - -0.10
-     - 349.3
-     - 2.43
-     - 0.91
-     - 0.49
-     - 0.95
-     - 1.79
-     - 322.0
+     - 352.1
+     - 3.79
+     - 1.99
+     - 0.94
+     - 1.97
+     - 2.68
+     - 322.1
      - 0.000
    * - fs_cold_low
-     - -0.23
-     - 232.2
-     - 1.56
-     - 0.64
-     - 0.55
-     - 0.63
-     - 1.05
-     - 510.8
+     - -0.28
+     - 233.9
+     - 2.30
+     - 1.32
+     - 1.06
+     - 1.23
+     - 1.69
+     - 500.3
      - 0.000
    * - tt_cold_res_low
-     - -0.15
-     - 285.2
-     - 1.78
-     - 0.67
-     - 0.51
-     - 0.67
-     - 1.22
-     - 426.9
+     - -0.18
+     - 287.2
+     - 2.65
+     - 1.43
+     - 0.98
+     - 1.35
+     - 1.96
+     - 423.0
      - 0.000
    * - tt_hot_res_high
-     - -0.29
-     - 263.0
-     - 1.91
-     - 0.27
-     - 0.61
-     - 0.30
-     - 1.12
-     - 446.0
+     - -0.36
+     - 266.0
+     - 2.72
+     - 0.82
+     - 1.11
+     - 0.87
+     - 1.82
+     - 441.6
      - 0.000
    * - limit
      - see below
@@ -327,166 +343,206 @@ without a row.
      - 742
      - 0.1
 
-Over the 30 mismatch samples at tt the offset spreads from -2.96 mV to
-3.43 mV with a sigma of 1.82 mV against 2 mV for offset_sigma, and mean plus
-and minus three sigma reach -5.32 mV and 5.60 mV against 6 mV; the
-input-matrix schematic gave 1.50 mV, -4.20 mV and 4.77 mV. The second
-stage's pair went from 32 um to 16 um for speed, and its offset now counts
-for more (Speed); the samples are also a new draw, because the netlist's
-devices changed. Every row is met at every CI corner except the 50 MHz
-ramp, which meets 0.75 ns at ff_hot_high only (0.70 ns). The step delay
-meets 2.5 ns with 0.07 ns to spare at sf_cold_low and the 14.318 MHz ramp
-1 ns with 0.05 ns to spare there; the least ramp delay is the kick's
-0.095 ns at ff_hot_high. The supply row has 31 uA to spare at ff_hot_high
-over the CI corners.
+Over the 30 mismatch samples at tt the offset has a sigma of 1.74 mV against
+2 mV for offset_sigma, and mean plus and minus three sigma reach -4.76 mV and
+5.70 mV against 6 mV. The headroom, leak, supply and kick rows are met at
+every CI corner. The step delay misses 2.5 ns at five corners (3.79 ns at
+sf_cold_low), the 14.318 MHz ramp misses 1 ns at five (1.97 ns at
+sf_cold_low), and the 50 MHz ramp misses 0.75 ns at all eight (2.68 ns at
+sf_cold_low). Layout below gives the reasons and the attempts; the three
+rows are in ``signoff/pending``. The full grid (``make release``) has not
+been run on the drawn comparator.
 
-A run of ``signoff sim signoff/injector_full.toml offset delay --samples 0``
-on the same schematic (2026-12-21) holds the step delay, ``leak_mv`` and
-``supply_ua`` over the full grid of 28 points: the step at most 2.43 ns (sf,
--40 C, 1.1 V), ``leak_mv`` at most 0.054 mV (fs, 85 C, 1.1 V) and
-``supply_ua`` at most 735.6 uA (fs, 85 C, 1.3 V), where the select logic's
-and the matrix's leak add about 25 uA to what ff draws. The ramp delays at
-every point of that grid follow; the tt points with the kit's resistors at
-their low and high corners give the same figures as tt, because the
-comparator has no resistor.
+The schematic, simulated with ``signoff sim ... --schematic`` at the same
+corners on the same day, gives the same operating points within 2 % and
+0.04 mV, because the extraction adds capacitance only: offsets of -0.39 mV
+to 0.06 mV, headroom of at least 233.1 mV, supply of 315.4 uA to 718.4 uA and
+``leak_mv`` of at most 0.0077 mV (ff_hot_high). Its 30 mismatch samples at
+tt have a sigma of 1.71 mV; they are not the same draws, because the
+extracted netlist has one device for every finger. Its delays are the
+following.
 
 .. list-table::
    :header-rows: 1
 
-   * - Process, temperature, supply
-     - Step (ns)
+   * - Corner
+     - Step delay (ns)
      - Kick ramp (ns)
+     - Back end on the kick (ns)
      - 14.318 MHz ramp (ns)
      - 50 MHz ramp (ns)
-     - Supply (uA)
-   * - tt, -40 C, 1.1 V
-     - 1.78
-     - 0.67
-     - 0.67
-     - 1.22
-     - 426.9
-   * - tt, -40 C, 1.3 V
-     - 1.33
-     - 0.41
-     - 0.41
-     - 0.81
-     - 620.0
-   * - tt, 85 C, 1.1 V
-     - 1.91
-     - 0.27
-     - 0.30
-     - 1.12
-     - 446.0
-   * - tt, 85 C, 1.3 V
-     - 1.52
-     - 0.05
-     - 0.07
-     - 0.79
-     - 604.7
-   * - ss, -40 C, 1.1 V
-     - 2.24
-     - 0.88
-     - 0.88
-     - 1.62
-     - 343.8
-   * - ss, -40 C, 1.3 V
+   * - tt
      - 1.54
-     - 0.48
-     - 0.48
-     - 0.99
-     - 520.1
-   * - ss, 85 C, 1.1 V
-     - 2.17
-     - 0.33
-     - 0.38
-     - 1.34
-     - 375.2
-   * - ss, 85 C, 1.3 V
-     - 1.67
-     - 0.04
-     - 0.06
-     - 0.92
-     - 519.5
-   * - ff, -40 C, 1.1 V
-     - 1.53
-     - 0.56
+     - 0.16
+     - 0.49
+     - 0.19
+     - 0.86
+   * - ss_cold_low
+     - 2.13
+     - 0.78
+     - 0.50
+     - 0.81
+     - 1.49
+   * - ss_hot_low
+     - 2.11
+     - 0.20
+     - 0.59
+     - 0.25
+     - 1.28
+   * - ff_hot_high
+     - 1.30
+     - -0.08
+     - 0.49
+     - -0.06
+     - 0.61
+   * - sf_cold_low
+     - 2.16
+     - 0.71
+     - 0.44
+     - 0.77
+     - 1.48
+   * - fs_cold_low
+     - 1.54
+     - 0.55
+     - 0.50
      - 0.56
      - 1.01
-     - 506.9
-   * - ff, -40 C, 1.3 V
-     - 1.19
-     - 0.37
-     - 0.37
-     - 0.69
-     - 716.8
-   * - ff, 85 C, 1.1 V
-     - 1.71
-     - 0.28
-     - 0.30
-     - 0.98
-     - 532.5
-   * - ff, 85 C, 1.3 V
-     - 1.39
+   * - tt_cold_res_low
+     - 1.72
+     - 0.56
+     - 0.47
+     - 0.58
+     - 1.15
+   * - tt_hot_res_high
+     - 1.83
      - 0.09
-     - 0.11
-     - 0.70
-     - 710.9
-   * - sf, -40 C, 1.1 V
-     - 2.43
-     - 0.91
-     - 0.95
-     - 1.79
-     - 322.0
-   * - sf, -40 C, 1.3 V
-     - 1.58
-     - 0.50
-     - 0.51
-     - 1.03
-     - 490.0
-   * - sf, 85 C, 1.1 V
-     - 2.18
-     - 0.29
-     - 0.34
-     - 1.30
-     - 370.1
-   * - sf, 85 C, 1.3 V
-     - 1.70
-     - 0.09
-     - 0.11
-     - 0.92
-     - 515.6
-   * - fs, -40 C, 1.1 V
-     - 1.56
-     - 0.64
-     - 0.63
+     - 0.54
+     - 0.13
      - 1.05
-     - 510.8
-   * - fs, -40 C, 1.3 V
-     - 1.22
-     - 0.39
-     - 0.39
-     - 0.70
-     - 728.5
-   * - fs, 85 C, 1.1 V
-     - 1.75
-     - 0.46
-     - 0.48
-     - 1.08
-     - 545.3
-   * - fs, 85 C, 1.3 V
-     - 1.40
-     - 0.14
-     - 0.14
-     - 0.75
-     - 735.6
 
-Every ramp delay is positive over the grid, the least being the kick's
-0.04 ns at ss, 85 C, 1.3 V. The 50 MHz ramp meets 0.75 ns at ff, -40 C,
-1.3 V, ff, 85 C, 1.3 V and fs, -40 C, 1.3 V only (0.751 ns at fs, 85 C,
-1.3 V), and reaches 1.79 ns at sf, -40 C, 1.1 V.
+The layout thus leaves the offset and the leak where the schematic puts
+them and adds 0.6 ns to 1.6 ns to the step delay, of which the back end
+accounts for 0.50 ns to 0.64 ns on the kick. On the schematic the kick and the 14.318 MHz ramp run ahead of
+their input at ff_hot_high, where the fourth stage's lead outweighs the
+chain's lag; the extracted comparator is late by about 0.5 ns there.
+
+Layout
+------
+
+``cells/comparator/layout.tcl`` draws the comparator from kusel's
+generators. The block is a stack of bands, each a line of groups in tap
+rings of their own: p+ rings around n-channel groups and n+ rings around
+p-channel groups, the reference's second and third diodes in wells tied to
+``vref`` and ``vmid``. From the bottom up the bands are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Groups
+   * - tails
+     - the first stage's tail under the input pair; the other stages' tails,
+       the lead's resistor and capacitors and the back end's tail
+   * - stages
+     - the input pair (``kusel::diff_pair``, ABBA over BAAB, dummies at the row
+       ends); the n-channel devices of stages two to five in stage order
+   * - loads
+     - the first stage's loads as one ABBA row of 2-finger units with
+       dummies, in their own ring above the pair's drain columns; each later
+       stage's loads and the push-pull stage's p-channel rows in a ring above
+       that stage
+   * - bias
+     - replica, amplifier and bias mirror; the amplifier's p-channel mirror,
+       the replica load and the reference
+   * - logic
+     - the n-channel devices of the control inverters, decoders and select
+       buffers, then their p-channel devices in a band of their own
+   * - matrix
+     - the T-switches, their pull-ups, the Kelvin and the OFS switches
+
+Every terminal leaves its device on a via 1 in the middle of its diffusion
+strap, or beyond the end of its gate bar, and is taken to a routing channel
+above its band: straight up on metal 2 to a metal 3 track. The loads band
+sends its terminals down instead, on metal 4 through a via stack, into the
+channel that it shares with the stages band, so that every stage net stays in
+one channel and no metal 2 drop can meet one coming the other way. Nets share
+tracks where their spans do not meet (left-edge assignment). A net that
+reaches more than one channel, every port and the nets ``h1``, ``h2``,
+``d1`` and ``d2`` get a metal 4 spine placed at the mean of their stubs and
+moved out in 0.4 um steps until it clears every other spine and metal 4 drop
+in the channels that it spans. Ports are labelled on their spines; ``h1`` and
+``h2``, which the delay bench reads, and ``d1`` and ``d2``, which the
+centroid check reads, are labelled there as well. ``kusel::device``,
+``kusel::pair_device``, ``kusel::group``, ``kusel::band``,
+``kusel::channel``, ``kusel::route::place_spines`` and ``kusel::spines`` in
+``kusel/route.tcl`` do this, and ``tests/parameters.tcl`` checks their
+refusals of bad parameters, drops that come too close on either metal, and
+both directions of stub.
+
+The later stages, the loads and the push-pull rows are drawn with sources on
+both outer diffusions, so that a dummy sits on a supply or a tail, never on a
+stage output; their schematic devices have two fingers for that. The first
+stage's loads are 4 fingers of 1.12 um (4.48 um, against 4.83 um before),
+which keeps the offset's 3-sigma row with 0.3 mV to spare: at 4.84 um the
+extracted comparator's samples reached 6.01 mV. The switches and the logic
+have no dummies, because they match nothing and each dummy is a device in
+every extracted run. The replica load is 0.78 um (0.84 um before): the kit
+gives a device with no ``nrd`` and ``nrs`` 0.14/W squares of source and drain
+resistance, which Magic's netlist leaves at that, against the 0.29/W that the
+schematic had, and the lower resistance raised the supply at ff_hot_high to
+765.6 uA. The schematic now uses the kit's 0.14/W as well, so that it
+predicts the extraction.
+
+``make check-layout`` runs the guard-ring check on the comparator (204
+n-channel devices in p+ rings and 213 p-channel devices in n+ rings) and the
+centroid check on ``d1`` and ``d2``, whose devices' gate-area centroids agree
+to 0.0000 um; the rows that hold the pair and its loads end in dummies. The
+centroid check now asks that of the rows that hold a device on either net
+only, and ``tests/layout_checks.tcl`` has a case with a bare row of another
+net that must pass and one with an open dummy beside it that must fail.
+
+Signoff extracts the comparator with capacitance only (``parasitics =
+"c"``). With resistance as well Magic split its nets into 26,684 resistors,
+and one delay run at tt had not ended after 7 minutes, against 2 minutes 13 s
+with capacitance only (2026-12-21); eight corners and 30 offset samples would
+not fit CI. A stage net runs some tens of micrometres of metal 3 and
+metal 4 against loads of kilohms, so the resistance left out should be small
+next to the devices', but it has not been measured. The block is 15,247 um^2. The extracted netlist holds
+417 devices (80 of them shorted dummies) and 613 capacitors; the stage nets
+carry 10 fF to 17 fF of wiring each (d1 46 fF and d2 39 fF, most of it in
+the pair's own rails), and ``cmp`` 7.5 fF.
+
+That wiring is what slows the comparator. A stage's delay is its load
+resistance times the capacitance at its output, which the wiring roughly
+doubles on stages three and four and on the back end; at sf_cold_low the
+chain's crossing on the 14.318 MHz ramp moved from 0.63 ns to 1.62 ns and the
+back end's from 0.28 ns to 0.66 ns after it (probe runs outside signoff with
+signoff's model header and settings, on the layout of attempt 2 at its first
+sizes). Removing the wiring on ``cmp`` alone in a copy of the netlist took
+the 14.318 MHz ramp at tt from 0.97 ns to 0.51 ns. More current would buy
+speed back, but the supply row has 16 uA to spare at ff_hot_high; wider
+first-stage loads would, but the offset row has 0.3 mV. Three layouts were
+drawn, each recorded in ``doc/attempts`` (Comparator layout, attempts 1 to
+3): spines to the right of the block (7.59 ns step delay at tt), spines at
+the stubs with the loads above their stages (this layout), and each stage's
+loads in a ring beside it in one band (3.74 ns at sf_cold_low against
+3.51 ns for this layout at the same sizes). ``delay_ramp14`` and
+``delay_ramp50`` carry those records as their ``out_of_reach`` lists; the
+step row's limit is in the locked specification, which has no such list,
+so its pending row names them.
+
+The planted half-width device also halves Mina in the layout script, where
+the pair is then drawn as two plain rows of 16 fingers, 2 um for Mina and
+4 um for Minb. In the signoff run above the mean plus and minus three sigma
+reached 66.6 mV and 80.3 mV, far past offset_3sigma, so the fault is caught
+on the drawn comparator.
 
 Speed
 -----
+
+This section's figures were taken on the schematic before the layout, with
+first-stage loads of 4.83 um, a replica load of 0.84 um and source and drain
+resistance of 0.29/W squares; Figures and Layout give the drawn comparator's.
 
 The comparator speed issue asked for a chain behind the large first pair
 that holds every ramp row at every CI corner: a back end that reaches the
@@ -1174,15 +1230,15 @@ Planted fault
 -------------
 
 ``tests/faults/half_width_input_device.patch`` halves the width of ``Mina``,
-one device of the first stage's pair, in the schematic (64 um to 32 um), and
-its [[fault]] entry in ``signoff/injector.toml`` expects ``spec:offset_3sigma``
-to fail. The patch was written against the input-matrix schematic's sheet
-and still applies to this one, whose first-stage column changed only in
-its tail and loads. ``signoff run signoff/injector.toml``, in a run of
-``.ci/run`` on a clean clone of this change (2026-12-21), reported it
-caught: mean plus and minus three sigma of 66.1 mV and 83.8 mV over the 30
-samples on the patched schematic, against 6 mV. The comparator's layout
-script will carry the same change when the layout is drawn.
+one device of the first stage's pair, in the schematic (64 um to 32 um, 16
+fingers kept) and in the layout script, where the pair is then drawn as two
+plain rows of 16 fingers, 2 um wide for ``Mina`` and 4 um for ``Minb``. Its
+[[fault]] entry in ``signoff/injector.toml`` rebuilds the layouts and the
+netlists and expects ``spec:offset_3sigma`` to fail. In the signoff run of
+Figures it was caught on the extracted layout: mean plus and minus three
+sigma of 66.6 mV and 80.3 mV over the 30 samples, against 6 mV. The
+systematic offset of the patched layout at tt is 76.7 mV (``signoff sim``,
+2026-12-21).
 
 Cost
 ----

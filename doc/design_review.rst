@@ -718,3 +718,53 @@ speed issue ran against each.
        at the cold corners cost the offset row (attempt 4).
      - the ramp rows, the offset rows and ``supply_ua`` at every corner
 
+
+Findings of the comparator's layout
+-----------------------------------
+
+Drawing the comparator and simulating Magic's extraction of it raised the
+following. The comparator guide (Layout) gives the runs behind each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Finding
+     - Response
+     - Verified by
+   * - 46
+     - Major
+     - The extracted comparator carries 10 fF to 17 fF of wiring on each
+       stage net and 7.5 fF on CMP, which adds 0.6 ns to 1.6 ns to the step
+       delay. The step delay misses 2.5 ns and the 14.318 MHz ramp 1 ns at
+       five CI corners (3.79 ns and 1.97 ns at sf_cold_low).
+     - Three layouts were drawn (Comparator layout, attempts 1 to 3); the
+       one with the loads above their stages and every stage net in one
+       channel stands. The supply row leaves 16 uA and the offset row
+       0.3 mV, so neither more current nor wider loads can buy the time
+       back. The rows stay listed.
+     - ``injector:spec:delay`` and ``injector:spec:delay_ramp14`` in
+       ``signoff/pending``
+   * - 47
+     - Major
+     - The extracted devices take the kit's source and drain resistance of
+       0.14/W squares, against the schematic's 0.29/W, which raised the
+       supply to 765.6 uA at ff_hot_high.
+     - The schematic uses 0.14/W, and the replica load is 0.78 um: 725.7 uA.
+     - ``supply_ua`` at every CI corner
+   * - 48
+     - Minor
+     - DC sweeps of the extracted comparator converge slowly in signoff's
+       HSPICE compatibility mode, so that the offset bench took 81 s a run.
+     - The benches find the trip point by bisection on operating points
+       (7.8 s), within 0.7 uV of the sweeps.
+     - ``tests/comparator.tcl``, and the trip points compared once
+   * - 49
+     - Minor
+     - Resistance extraction split the comparator into 26,684 resistors and
+       made one delay run take more than 7 minutes.
+     - The comparator is signed off with capacitance only. The wire
+       resistance left out has not been measured.
+     - not verified

@@ -453,7 +453,8 @@ proc kusel::guard_ring_problems {cell} {
 }
 
 # Check the gate-area centroids of the devices on two drain nets, and that
-# every row ends in a dummy. Print what is found and return the problems.
+# every row that holds them ends in a dummy. Print what is found and return
+# the problems.
 proc kusel::centroid_problems {cell net_a net_b} {
     set geometry [kusel::check::extract $cell]
     set devices [kusel::check::place_gates $geometry]
@@ -495,11 +496,23 @@ proc kusel::centroid_problems {cell net_a net_b} {
         }
     }
 
-    # rows of gates that share their vertical span
+    # rows of gates that share their vertical span, of which those that hold
+    # a device of either net must end in dummies
     set rows {}
     foreach device $devices {
         lassign [dict get $device box] x0 y0 x1 y1
         dict lappend rows "$y0 $y1" $device
+    }
+    dict for {span members} $rows {
+        set matched 0
+        foreach device $members {
+            if {![kusel::check::is_dummy $device] && ($net_a in [dict get $device diffusions] || $net_b in [dict get $device diffusions])} {
+                set matched 1
+            }
+        }
+        if {!$matched} {
+            dict unset rows $span
+        }
     }
     dict for {span members} $rows {
         set members [lsort -command {apply {{a b} {expr {[dict get $a cx] < [dict get $b cx] ? -1 : [dict get $a cx] > [dict get $b cx]}}}} $members]

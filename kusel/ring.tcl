@@ -85,5 +85,6 @@ proc kusel::guard_ring {args} {
         kusel::paint nwell {*}$bbox
     }
     set pin [list [expr {$c0 - $m}] [expr {$c1 - $m}] [expr {$c2 + $m}] [expr {$c1 + $licon + $m}]]
-    return [dict create pin $pin bbox $bbox]
+    set top [list [expr {$c0 - $m}] [expr {$c3 - $licon - $m}] [expr {$c2 + $m}] [expr {$c3 + $m}]]
+    return [dict create pin $pin top $top bbox $bbox]
 }

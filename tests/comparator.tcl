@@ -112,26 +112,37 @@ if {[catch {figure $output delay_back_kick_ns} value]} {
     puts "fail delay_back_still: printed $value ns"
 }
 
-# Run the offset bench on the stand-in with a planted trip, drain voltages
-# and leaks from XA (PH high, SWAP low first, then both high, then PH low
-# with SWAP high, then both low), at tt with signoff's ngspice settings, and
-# return the output
-proc offset_run {name trip still vda vdb vdt {leaks {0 0 0 0}}} {
-    global root
+# Plant the first stage's nets at one bias, with the pair's gates 20 mV
+# apart so that a swapped gate shows
+set first_stage {plus 1.2 minus 1.18 d1 1.0 d2 1.0 tail1 0.5 nbias 0.67}
+
+# Run the offset bench on a stand-in with a planted trip, the first stage's
+# nets with some replaced, and leaks from XA (PH high, SWAP low first, then
+# both high, then PH low with SWAP high, then both low), at tt with
+# signoff's ngspice settings, and return the output
+proc offset_run {name trip still {nets {}} {leaks {0 0 0 0}} {stand_in {}}} {
+    global root first_stage
+    if {$stand_in eq ""} {
+        set stand_in [file join $root tests cases comparator_offset.sp]
+    }
+    set planted ""
+    dict for {net level} [dict merge $first_stage $nets] {
+        append planted " case_$net=$level"
+    }
     lassign $leaks hl hh lh ll
     return [lindex [run_deck $name [list \
         ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
         ".temp 27" \
-        ".param vdd=1.2 case_trip=$trip case_still=$still case_vda=$vda case_vdb=$vdb case_vdt=$vdt" \
+        ".param vdd=1.2 case_trip=$trip case_still=$still$planted" \
         ".param case_leak_hl=$hl case_leak_hh=$hh case_leak_lh=$lh case_leak_ll=$ll" \
-        ".include [file join $root tests cases comparator_offset.sp]" \
+        ".include $stand_in" \
         ".include [file join $root benches offset.sp]"]] 0]
 }
 
 # Expect the planted trip as the offset, within 5 uV
 proc expect_offset {name trip_mv} {
     puts "  running $name"
-    set output [offset_run $name ${trip_mv}m 0 0.4 0.4 0.4]
+    set output [offset_run $name ${trip_mv}m 0]
     if {[catch {figure $output offset_mv} value]} {
         puts "fail $name: $value"
     } elseif {abs($value - $trip_mv) > 0.005} {
@@ -145,51 +156,140 @@ expect_offset offset_negative -3.21
 
 # A comparator that never switches must give no offset
 puts "  running offset_still"
-set output [offset_run offset_still 1m 1 0.4 0.4 0.4]
+set output [offset_run offset_still 1m 1]
 if {[catch {figure $output offset_mv} value]} {
     puts "pass offset_still: no offset printed"
 } else {
     puts "fail offset_still: printed $value mV"
 }
 
-# The headroom is the least of the three margins, whichever device holds it:
-# the least at the pair's first device, at the tail, at the pair's second
-# device, and the same raised by 50 mV
+# Return the margins (VDS less VDSAT, in mV) of bare kit devices at each
+# case's nets, sized and drawn as the offset bench's copies, as a dict of
+# case and device
+proc reference_margins {cases} {
+    global first_stage
+    set geometry [join {
+        "ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'"
+        "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'"
+        "nrd='0.14 / W' nrs='0.14 / W'"}]
+    set lines [list \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".temp 27"]
+    set reads {}
+    dict for {name nets} $cases {
+        dict for {net level} [dict merge $first_stage $nets] {
+            lappend lines "V${name}_$net ${name}_$net 0 $level"
+        }
+        foreach {device drain gate source size} {
+            ina d1 plus tail1 {L=2 W=64 nf=16}
+            inb d2 minus tail1 {L=2 W=64 nf=16}
+            tail tail1 nbias {} {L=1 W=46 nf=23}
+        } {
+            set source [expr {$source eq "" ? 0 : "${name}_$source"}]
+            lappend lines "X${name}_$device ${name}_$drain ${name}_$gate $source 0 sky130_fd_pr__nfet_01v8_lvt $size $geometry"
+            set model @m.x${name}_$device.msky130_fd_pr__nfet_01v8_lvt
+            lappend reads \
+                "let ${name}_$device = 1000*(abs($model\[vds\]) - abs($model\[vdsat\]))" \
+                "print ${name}_$device"
+        }
+    }
+    lassign [run_deck headroom_reference [list {*}$lines .control op {*}$reads .endc]] output
+    set margins {}
+    dict for {name nets} $cases {
+        foreach device {ina inb tail} {
+            dict set margins $name $device [figure $output ${name}_$device]
+        }
+    }
+    return $margins
+}
+
+# The headroom is the least of the three margins: each device holds it in
+# turn, the other two in both orders, and once just past the 50 mV row.
+# Each case names its devices from the least margin up.
+set headroom_cases {
+    headroom_first_least {ina tail inb} {d1 0.86 d2 1.2}
+    headroom_second_least {inb ina tail} {d1 0.92 d2 0.80}
+    headroom_tail_least {tail inb ina} {d1 1.2 d2 1.1}
+    headroom_past_limit {ina tail inb} {d1 0.708 d2 1.2}
+}
+set cases {}
 set headroom {}
-foreach {name drains} {
-    headroom_first_least {0.30 0.40 0.50}
-    headroom_tail_least {0.50 0.40 0.30}
-    headroom_second_least {0.40 0.30 0.50}
-    headroom_raised {0.35 0.40 0.50}
-} {
+foreach {name order nets} $headroom_cases {
+    dict set cases $name $nets
+}
+puts "  running headroom_reference"
+if {[catch {reference_margins $cases} margins]} {
+    puts "fail headroom_reference: $margins"
+    set margins {}
+}
+foreach {name order nets} $headroom_cases {
+    if {![dict exists $margins $name]} {
+        puts "fail $name: no reference margins"
+        continue
+    }
+    set values [dict get $margins $name]
+    set shown [join [lmap device $order {format "%s %.3f" $device [dict get $values $device]}] ", "]
+
+    # Check that the planted nets still give the intended order, 10 mV apart
+    set apart 1
+    foreach lower [lrange $order 0 end-1] higher [lrange $order 1 end] {
+        if {[dict get $values $higher] - [dict get $values $lower] < 10} {
+            set apart 0
+        }
+    }
+    if {!$apart} {
+        puts "fail $name: the planted nets give $shown mV, not the order [join $order {, }] 10 mV apart"
+        continue
+    }
+
+    # Run the bench and compare with the least reference margin
     puts "  running $name"
-    set output [offset_run $name 0 0 {*}$drains]
+    set least [dict get $values [lindex $order 0]]
+    set output [offset_run $name 0 0 $nets]
     if {[catch {figure $output headroom_mv} value]} {
         puts "fail $name: $value"
+    } elseif {abs($value - $least) > 0.01} {
+        puts "fail $name: $value mV, expected the least of $shown mV"
     } else {
+        puts "pass $name: $value mV, the least of $shown mV"
         dict set headroom $name $value
     }
 }
-if {[dict size $headroom] == 4} {
-    set least [dict get $headroom headroom_first_least]
-    foreach name {headroom_tail_least headroom_second_least} {
-        set value [dict get $headroom $name]
-        if {abs($value - $least) > 1} {
-            puts "fail $name: $value mV, against $least mV with the least at the first device"
-        } else {
-            puts "pass $name: $value mV, as with the least at the first device"
-        }
-    }
-    set raised [dict get $headroom headroom_raised]
-    if {abs($raised - $least - 50) > 2} {
-        puts "fail headroom_raised: $raised mV, expected 50 mV above $least mV"
+
+# Expect the past-limit case just below the row
+if {![dict exists $headroom headroom_past_limit]} {
+    puts "fail headroom_past_limit_caught: no figure from headroom_past_limit"
+} else {
+    set value [dict get $headroom headroom_past_limit]
+    if {$value < 45 || $value >= 50} {
+        puts "fail headroom_past_limit_caught: $value mV, expected from 45 mV to just below the 50 mV row"
     } else {
-        puts "pass headroom_raised: $raised mV, 50 mV above $least mV"
+        puts "pass headroom_past_limit_caught: $value mV, past the 50 mV row"
     }
-    if {$least <= 0 || $least >= 300} {
-        puts "fail headroom_range: $least mV, expected between 0 and the least drain's 300 mV"
+}
+
+# Rename TAIL1 in the stand-in, as an extraction that lost its label would.
+# Signoff voids a run with any ngspice error, so expect either no headroom or
+# an error at the lost net.
+puts "  running headroom_lost_net"
+set channel [open [file join $root tests cases comparator_offset.sp]]
+set text [read $channel]
+close $channel
+set renamed [string map {" tail1 " " net17 "} $text]
+if {$renamed eq $text} {
+    puts "fail headroom_lost_net: the stand-in has no tail1 net to rename"
+} else {
+    set lost [file join $folder comparator_lost_net.sp]
+    set channel [open $lost w]
+    puts -nonewline $channel $renamed
+    close $channel
+    set output [offset_run headroom_lost_net 0 0 {} {0 0 0 0} $lost]
+    if {[catch {figure $output headroom_mv} value]} {
+        puts "pass headroom_lost_net: no headroom printed"
+    } elseif {[regexp -line {^Error:} $output] && [regexp {singular matrix:\s+check node xdut\.tail1} $output]} {
+        puts "pass headroom_lost_net: ngspice errors at the lost xdut.tail1, which voids the run"
     } else {
-        puts "pass headroom_range: $least mV"
+        puts "fail headroom_lost_net: printed $value mV without a tail1 net and with no ngspice error"
     }
 }
 
@@ -205,7 +305,7 @@ foreach {name leaks expected} {
     leak_near_limit {103n 0 0 0} 103n
 } {
     puts "  running $name"
-    set output [offset_run $name 0 0 0.4 0.4 0.4 $leaks]
+    set output [offset_run $name 0 0 {} $leaks]
     set planted [expr {1000 * $sense_ohm * [string map {n e-9} $expected]}]
     if {[catch {figure $output leak_mv} value]} {
         puts "fail $name: $value"

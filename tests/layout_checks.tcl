@@ -39,6 +39,10 @@ foreach {axis shift_x shift_y} {x 0.025 0 x -0.025 0 y 0 0.025 y 0 -0.025} {
 }
 centroid_case centroid_open_dummy 0 0 0
 refuses centroid_open_dummy {not in a dummy} {kusel::check_centroid centroid_open_dummy da db}
+centroid_case centroid_bare_other_row 0 0 1 1
+accepts centroid_bare_other_row {kusel::check_centroid centroid_bare_other_row da db}
+centroid_case centroid_open_dummy_bare_other_row 0 0 0 1
+refuses centroid_open_dummy_bare_other_row {not in a dummy} {kusel::check_centroid centroid_open_dummy_bare_other_row da db}
 refuses centroid_missing_net {no device has a drain on dc} {kusel::check_centroid centroid_equal da dc}
 
 puts "  unreadable inputs"

@@ -50,12 +50,14 @@ if {[catch {loop::write_comparator_deck $deck_folder case_ss ss_cold_low {crysta
     set channel [open $path]
     set text [read $channel]
     close $channel
+    set netlist_line [lsearch -regexp [split $text \n] {^\.include .*build/netlist/comparator\.spice$}]
     set include_line [lsearch -regexp [split $text \n] {^\.include .*loop_comparator\.sp$}]
     set library_line [lsearch -regexp [split $text \n] {^\.lib .*sky130\.lib\.spice ss$}]
-    check comparator_deck [expr {$include_line >= 0 && $library_line > $include_line
+    check comparator_deck [expr {$netlist_line >= 0 && $include_line > $netlist_line && $library_line > $include_line
         && [regexp -line {^\.temp -40$} $text] && [regexp -line {^\.param comparator_type=3$} $text]
-        && [regexp -line {^\.param offset=3m$} $text]}] "loop first, then the ss models at -40 C, with the case's parameters"
+        && [regexp -line {^\.param offset=3m$} $text]}] "the schematic's netlist and the loop first, then the ss models at -40 C, with the case's parameters"
 }
+refuses comparator_deck_no_netlist {no comparator netlist} [list loop::write_comparator_deck $deck_folder bad tt {} [file join $deck_folder missing.spice]]
 refuses comparator_deck_corner {unknown device corner} [list loop::write_comparator_deck $deck_folder bad nokit_cold {}]
 set saved_kit $env(PDK_ROOT)
 unset env(PDK_ROOT)

@@ -53,4 +53,19 @@ refuses ring_box_short -box {kusel::guard_ring -box {0 0 1}}
 refuses ring_box_empty -box {kusel::guard_ring -box {0 0 0 1}}
 refuses ring_clearance_under_spacing -clearance {kusel::guard_ring -box {0 40 2 42} -clearance 0.265}
 accepts ring_clearance_at_spacing {kusel::guard_ring -box {0 40 2 42} -clearance 0.27}
+
+puts "  device, group and channel"
+refuses device_side -side {kusel::device -side left}
+refuses device_two_gates -gate {kusel::device -gate {a b}}
+refuses device_diffusion_count -sd {kusel::device -nf 2 -sd {s d}}
+accepts device_up {kusel::device -nf 2 -sd {s d s} -y 100}
+accepts device_down {kusel::device -type pfetlvt -nf 2 -sd {s d s} -side down -y 110}
+refuses group_ring -ring {kusel::group -ring nwell -devices {{mos -nf 1 -sd {s d}}}}
+refuses group_empty -devices {kusel::group -devices {}}
+refuses group_kind {device kind} {kusel::group -devices {{fet -nf 1 -sd {s d}}} -y 120}
+refuses group_pair_down {upwards only} {kusel::group -side down -devices {{pair -nets {ga a gb b da c db d s e}}} -y 130}
+refuses pair_nets_missing {no net for gb} {kusel::pair_device -nets {ga a da c db d s e} -y 150}
+refuses channel_drops_close {closer than} {kusel::channel -y 170 -stubs {{a 0 169 m2} {b 0.4 169 m2}}}
+accepts channel_drops_apart {kusel::channel -y 180 -stubs {{a 0 179 m2} {b 0.42 179 m2}}}
+refuses channel_m4_drops_close {closer than} {kusel::channel -y 190 -stubs {{a 0 195 m4d} {b 0.6 195 m4d}}}
 exit 0

@@ -1,6 +1,7 @@
 * Behavioural start-up loop around the transistor comparator
 
-* Include this deck ahead of the kit's models, and set comparator_type=3. The
+* Include the comparator's netlist and then this deck ahead of the kit's
+* models, and set comparator_type=3. The
 * kit's typical sections leave the parameters below undefined, and ngspice
 * evaluates every model of a deck that uses .if, so they are set to zero
 * here. Only metal capacitors and redistribution resistors use them, and the
@@ -17,7 +18,6 @@
 + cm5m3sw=0 cm5m4sw=0 cm5p1sw=0 cp1fsw=0 crdldsw=0 crdlfsw=0 crdll1sw=0
 + crdlm1sw=0 crdlm2sw=0 crdlm3sw=0 crdlm4sw=0 crdlm5sw=0 crdlp1sw=0 tol_rdl=0
 
-.include ../../build/netlist/comparator.spice
 .include loop_ideal.sp
 
 * comparator, with both Kelvin inputs on the block's VDD

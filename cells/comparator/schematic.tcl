@@ -120,7 +120,7 @@ set columns {
         Mbb    n 8 1 2      nbias vref tbo vss
         Mbpa   p 8 0.35 2   ba ba vdd vdd
         Mbpb   p 8 0.35 2   nbias ba vdd vdd
-        Mrl    p 0.84 0.35 1 rr vss vdd vdd
+        Mrl    p 0.78 0.35 1 rr vss vdd vdd
         Mrtail n 4 1 1      rr nbias vss vss
         Mrtrep n 1.25 1 1   replica ibias vss vss
         Mrep   n 4 2 1      vdd vdd replica vss
@@ -132,28 +132,28 @@ set columns {
         Mtail1 n 46 1 23    tail1 nbias vss vss
         Mina   n 64 2 16    d1 plus tail1 vss
         Minb   n 64 2 16    d2 minus tail1 vss
-        Mloada p 4.83 0.35 1 d1 vss vdd vdd
-        Mloadb p 4.83 0.35 1 d2 vss vdd vdd
+        Mloada p 4.48 0.35 4 d1 vss vdd vdd
+        Mloadb p 4.48 0.35 4 d2 vss vdd vdd
     }
     {second stage} {
         Mtail2 n 20 1 10    tail2 nbias vss vss
         M2a    n 16 0.35 4  e1 d2 tail2 vss
         M2b    n 16 0.35 4  e2 d1 tail2 vss
-        M2loada p 2.1 0.35 1 e1 vss vdd vdd
-        M2loadb p 2.1 0.35 1 e2 vss vdd vdd
+        M2loada p 2.1 0.35 2 e1 vss vdd vdd
+        M2loadb p 2.1 0.35 2 e2 vss vdd vdd
     }
     {third stage} {
         Mtail3 n 10 1 5     tail3 nbias vss vss
         M3a    n 8 0.35 2   f1 e2 tail3 vss
         M3b    n 8 0.35 2   f2 e1 tail3 vss
-        M3loada p 1.05 0.35 1 f1 vss vdd vdd
-        M3loadb p 1.05 0.35 1 f2 vss vdd vdd
+        M3loada p 1.05 0.35 2 f1 vss vdd vdd
+        M3loadb p 1.05 0.35 2 f2 vss vdd vdd
     }
     {fourth stage and its lead} {
         Mtail4a n 3.5 1 1   s4a nbias vss vss
         Mtail4b n 3.5 1 1   s4b nbias vss vss
-        M4a    n 4 0.35 1   h1 f2 s4a vss
-        M4b    n 4 0.35 1   h2 f1 s4b vss
+        M4a    n 4 0.35 2   h1 f2 s4a vss
+        M4b    n 4 0.35 2   h2 f1 s4b vss
         M4loada p 0.74 0.35 1 h1 vss vdd vdd
         M4loadb p 0.74 0.35 1 h2 vss vdd vdd
         Mrs4   n 1 1 1      s4a vdd s4b vss
@@ -162,14 +162,14 @@ set columns {
     }
     {push-pull output stage} {
         Mtail5 n 9 1 3      tail5 ibias vss vss
-        M5a    n 2 0.35 1   pa h2 tail5 vss
-        M5b    n 2 0.35 1   pb h1 tail5 vss
-        M5pa   p 6 0.35 1   pa pa vdd vdd
-        M5pb   p 6 0.35 1   pb pb vdd vdd
-        M5po   p 6 0.35 1   cmp pa vdd vdd
-        M5pn   p 6 0.35 1   nn pb vdd vdd
-        M5nd   n 3 0.35 1   nn nn vss vss
-        M5no   n 3 0.35 1   cmp nn vss vss
+        M5a    n 2 0.35 2   pa h2 tail5 vss
+        M5b    n 2 0.35 2   pb h1 tail5 vss
+        M5pa   p 6 0.35 2   pa pa vdd vdd
+        M5pb   p 6 0.35 2   pb pb vdd vdd
+        M5po   p 6 0.35 2   cmp pa vdd vdd
+        M5pn   p 6 0.35 2   nn pb vdd vdd
+        M5nd   n 3 0.35 2   nn nn vss vss
+        M5no   n 3 0.35 2   cmp nn vss vss
     }
 }
 
@@ -181,7 +181,7 @@ proc device_attributes {name type w l fingers} {
     lappend lines {pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"}
     lappend lines {as="'int((nf+2)/2) * W/nf * 0.29'"}
     lappend lines {ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
-    lappend lines {nrd="'0.29 / W'" nrs="'0.29 / W'"}
+    lappend lines {nrd="'0.14 / W'" nrs="'0.14 / W'"}
     lappend lines "sa=0 sb=0 sd=0" "mult=1" "model=$model" "spiceprefix=X"
     return "\{[join $lines \n]\n\}"
 }

@@ -44,8 +44,16 @@ proc bare_case {name} {
 
 # One row of device A between two rows of device B, with the upper B row
 # moved by shift_x and shift_y, so that the B centroid moves by half of that
-proc centroid_case {name shift_x shift_y {short_dummy 1}} {
+proc centroid_case {name shift_x shift_y {short_dummy 1} {bare_row 0}} {
     case_cell $name
+
+    # a row of another net with no dummies, which the check must pass over
+    if {$bare_row} {
+        set row [kusel::mos_row -w 2 -l 0.5 -nf 2 -x 0 -y 12.0 -gates {gc gc} -sd {s dc s} -dummies 0]
+        lassign [dict get $row diff] d0 d1 d2 d3
+        kusel::rail s [expr {$d0 - 0.1}] [expr {$d1 + 0.3}] [expr {$d2 + 0.1}] [expr {$d1 + 0.8}] [dict get $row straps]
+        kusel::rail dc [expr {$d0 - 0.1}] [expr {$d1 + 1.1}] [expr {$d2 + 0.1}] [expr {$d1 + 1.6}] [dict get $row straps]
+    }
     set pitch 4.0
     set rows {}
     foreach net {da db db} x [list 0 $shift_x 0] y [list 0 [expr {$pitch + $shift_y}] [expr {-$pitch}]] {
