@@ -468,8 +468,8 @@ channel that it shares with the stages band, so that every stage net stays in
 one channel and no metal 2 drop can meet one coming the other way. Nets share
 tracks where their spans do not meet (left-edge assignment). A net that
 reaches more than one channel, every port and the nets ``h1``, ``h2``,
-``d1`` and ``d2`` get a metal 4 spine placed at the mean of their stubs and
-moved out in 0.4 um steps until it clears every other spine and metal 4 drop
+``d1`` and ``d2`` get a metal 4 spine placed halfway between their
+outermost stubs and moved out in 0.4 um steps until it clears every other spine and metal 4 drop
 in the channels that it spans. Ports are labelled on their spines; ``h1`` and
 ``h2``, which the delay bench reads, and ``d1`` and ``d2``, which the
 centroid check reads, are labelled there as well. ``kusel::device``,
@@ -893,7 +893,8 @@ In the loop
 -----------
 
 ``benches/model/loop_comparator.sp`` closes the behavioural loop around the
-comparator's netlist. The case deck includes it ahead of the kit's models
+comparator. The case deck includes a comparator netlist, the schematic's or
+the extracted one, then this deck, then the kit's models
 (``loop::write_comparator_deck`` in ``analysis/loop.tcl``), and the deck's
 folder gets the ngspice start-up settings that signoff uses, with the kit
 read in HSPICE compatibility mode. The control pins follow the loop's
@@ -901,18 +902,25 @@ drivers, both Kelvin inputs are the block's VDD, and an added offset is a
 threshold shift of the ``+`` input device on top of the kit's own, so that it
 also holds during OFS and follows SWAP. The loop runs at 1.1 V and Rm
 125 ohm at each device corner's process and temperature. The offsets are
-added to the comparator's own (-0.14 mV at tt).
+added to the comparator's own (-0.17 mV at tt).
 
-``tests/loop_comparator.tcl`` runs sixteen cases at tt and ss_cold_low
-(both crystals, both ends of the tracked spread, 0.1 mV and 3 mV), and judges
-them against growth of 40 % and period error of 0.5 %. Eleven pass; the five
-misses are 50 MHz cases, listed in ``signoff/pending``. ``make
-loop-comparator`` runs the design run below, at four device corners and
-offsets of 0.1, 1 and 3 mV. Its figures are from one run of ``make
-loop-comparator`` on this schematic on 2026-12-21, which took 197 CPU
-minutes with eight cases at a time on eight cores; its 50 MHz cases took
-318 s to 430 s each in that run, against the 333 s that the third review
-timed for one such run.
+``tests/loop_comparator.tcl`` runs sixteen cases on the schematic at tt and
+ss_cold_low (both crystals, both ends of the tracked spread, 0.1 mV and
+3 mV), and judges them against growth of 40 % and period error of 0.5 %. In
+a run on the schematic as the layout left it (2026-12-21, two at a time)
+twelve pass. The four misses are the 50 MHz slow end with 0.1 mV and 3 mV at
+tt (47.7 %, 0.770 % and 55.2 %, 0.510 %) and at ss_cold_low (43.3 %,
+0.770 % and 45.2 %, 0.980 %), listed in ``signoff/pending``; the 50 MHz
+fast end with 0.1 mV at ss_cold_low now keeps the margins (53.4 %,
+0.465 %).
+
+``make loop-comparator`` runs the design run below, at four device corners
+and offsets of 0.1, 1 and 3 mV. Its figures are from one run of ``make
+loop-comparator`` on the schematic before the layout (2026-12-21), which
+took 197 CPU minutes with eight cases at a time on eight cores; its 50 MHz
+cases took 318 s to 430 s each in that run, against the 333 s that the
+third review timed for one such run. It has not been run again on the
+schematic as the layout left it.
 
 Each cell gives growth and period error. 36 of the 48 cases keep growth of
 40 % and period error of 0.5 %, against 31 for the input-matrix schematic

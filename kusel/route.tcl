@@ -1,10 +1,4 @@
 # kusel device groups, routing channels and spines
-#
-# A block is drawn as bands of devices, each band a line of groups in their
-# own tap rings. Every terminal of a band is taken straight up to the
-# channel above it: metal 2 drops land on metal 3 tracks, one net a track or
-# several nets on one track where their spans do not meet. A net that leaves
-# its channel runs on its track to a metal 4 spine to the right of the block.
 
 namespace eval kusel::route {
     # metal 3 tracks and metal 2 drops
@@ -58,9 +52,10 @@ proc kusel::route::stub {net x y side} {
 }
 
 # Draw one device as a row of fingers with a dummy at each end, or none,
-# and its gates strapped above the row. Return its box and its stubs, the points where its
-# terminals leave for the channel above: a via 1 on every diffusion strap,
-# and one on the gate bar beyond the right end of the row.
+# and its gates strapped above the row. Return its box and its stubs, the
+# points where its terminals leave for the channel above or below: one
+# halfway up every diffusion strap, and one on the gate bar beyond the right
+# end of the row.
 proc kusel::device {args} {
     set o [kusel::options device {-type nfetlvt -w 1 -l 0.35 -nf 1 -x 0 -y 0 -gate g -sd {} -side up -dummies 1} $args]
     dict with o {}
@@ -76,7 +71,7 @@ proc kusel::device {args} {
     }
     set row [kusel::mos_row -type $type -w $w -l $l -nf $nf -x $x -y $y -gates [lrepeat $nf $gate] -sd $sd -dummies $dummies]
 
-    # a via 1 halfway up every strap
+    # a stub halfway up every strap
     lassign [dict get $row diff] d0 d1 d2 d3
     set middle_y [kusel::snap [expr {($d1 + $d3) / 2.0}]]
     set stubs {}
@@ -86,7 +81,7 @@ proc kusel::device {args} {
         lappend stubs [kusel::route::stub $net $centre $middle_y $side]
     }
 
-    # the gate bar carried past the last strap to a via 1 of its own
+    # the gate bar carried past the last strap to a stub of its own
     lassign [dict get $row bars $gate] b0 b1 b2 b3
     set last [lindex $stubs end 1]
     set gate_x [kusel::snap [expr {$last + 0.7}]]
@@ -248,10 +243,11 @@ proc kusel::band {x y groups} {
 # Place the metal 4 spines near the stubs of their nets. Reach maps each net
 # to the first and last channel that it joins, places to the x of its stubs,
 # widths to a spine width other than the rule's, and blocked lists metal 4
-# already drawn as net, x, width and channel. A spine starts at the mean of
-# its stubs and moves out in steps until it clears every spine and block
-# that shares a channel with it, of its own net too, because shapes of one
-# net that do not touch must still keep their spacing. Return each net's spine centre.
+# already drawn as net, x, width and channel. A spine starts halfway between
+# its outermost stubs and moves out in steps until it clears every spine and
+# block that shares a channel with it, of its own net too, because shapes of
+# one net that do not touch must still keep their spacing. Return each net's
+# spine centre.
 proc kusel::route::place_spines {reach places widths blocked} {
     set placed {}
     foreach item $blocked {

@@ -128,7 +128,8 @@ foreach {input kelvin select} {plus ka ta_g plus kb tb_g minus ka sa_g minus kb 
 }
 lappend matrix [plain p 40 0.35 4 plus ofsb vdd] [plain p 40 0.35 4 minus ofsb vdd]
 
-# bands from the bottom up, each routed in the channel above it
+# bands from the bottom up, each routed in the channel above it but the
+# loads, which share the stages' channel below them
 set bands [list \
     $tails \
     $core \
@@ -220,8 +221,7 @@ foreach groups $bands index [kusel::range [llength $bands]] {
         error "band $index leaves downwards with no channel below it"
     }
     set top [lindex [dict get $band bbox] 3]
-    if {$index + 1 < [llength $bands] && [lsearch -exact [lindex $bands [expr {$index + 1}] 0] -side] >= 0
-            && [dict get [lindex $bands [expr {$index + 1}] 0] -side] eq "down"} {
+    if {[lsearch -index 3 [lindex $drafts [expr {$index + 1}]] m4d] >= 0} {
         set pending [list $top $up]
         set y [expr {$top + [channel_height $up [expr {$index + 1}]]}]
         continue
@@ -230,7 +230,6 @@ foreach groups $bands index [kusel::range [llength $bands]] {
     lappend channels $channel
     set y [expr {max([dict get $channel top] + 0.3, $top + 1.5)}]
 }
-if {[info exists ::env(DEBUG)]} { dict for {n x} $spines { if {abs($x - 72.7) < 1.5} { puts "DEBUG spine $n $x [dict get $reach $n]" } } ; foreach b $blocked { if {abs([lindex $b 1] - 72.7) < 1.5} { puts "DEBUG blocked $b" } } ; foreach c $channels { puts "DEBUG channel [dict get $c top]" } }
 set boxes [kusel::spines $spines $channels $spine_widths]
 
 # label the ports and the probed nets on their spines
