@@ -81,6 +81,36 @@ proc loop::write_deck {folder name parameters {lines {}}} {
     return $path
 }
 
+# Return the instance names, in lower case, of the comparator's + input
+# device in a netlist: one name in the schematic's, one for every finger in
+# an extracted one. Each has its gate on plus and its diffusions on d1 and
+# tail1.
+proc loop::input_devices {netlist} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set names {}
+    set inside 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [split [string trim [string tolower $line]]]
+        set words [lsearch -all -inline -not -exact $words ""]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "comparator"}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* [lindex $words 0]] && [llength $words] >= 6} {
+            lassign $words instance drain gate source
+            if {$gate eq "plus" && [lsort [list $drain $source]] eq {d1 tail1}} {
+                lappend names $instance
+            }
+        }
+    }
+    if {![llength $names]} {
+        error "no + input device (gate plus, diffusions d1 and tail1) in $netlist"
+    }
+    return $names
+}
+
 # Write a deck of the loop around the transistor comparator at a device
 # corner, and return its path. The comparator is the schematic's netlist, or
 # another one given, such as the extracted comparator. The deck loads the
@@ -105,6 +135,7 @@ proc loop::write_comparator_deck {folder name corner parameters {netlist ""}} {
     if {![file exists $library]} {
         error "no kit models at $library"
     }
+    set devices [input_devices $netlist]
     lassign [dict get $device_corners $corner] section temperature
     file mkdir $folder
     # ngspice start-up settings as signoff sets them; without the kit's
@@ -114,6 +145,26 @@ proc loop::write_comparator_deck {folder name corner parameters {netlist ""}} {
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel "* $name at $corner"
+
+    # Shift the + input device, every finger of it, by the offset on top of
+    # the threshold shift that the kit sets for the corner, and say so to the
+    # loop deck, which voids the run where this failed
+    puts $channel ".control"
+    foreach device $devices {
+        set instance "@m.xcomparator.$device.msky130_fd_pr__nfet_01v8_lvt\[delvto\]"
+        puts $channel "let shift = -1e9"
+        puts $channel "let moved = 1e9"
+        puts $channel "let shift = $instance - offset_volts"
+        puts $channel "if shift gt -1e8"
+        puts $channel "  alter $instance = \$&shift"
+        puts $channel "  let moved = $instance"
+        puts $channel "end"
+        puts $channel "if abs(moved - shift) gt 1e-9"
+        puts $channel "  set offset_failed"
+        puts $channel "end"
+    }
+    puts $channel "set offset_applied"
+    puts $channel ".endc"
     puts $channel ".include [file normalize $netlist]"
     puts $channel ".include $comparator_model"
     puts $channel ".lib $library $section"

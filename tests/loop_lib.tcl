@@ -58,6 +58,19 @@ if {[catch {loop::write_comparator_deck $deck_folder case_ss ss_cold_low {crysta
         && [regexp -line {^\.param offset=3m$} $text]}] "the schematic's netlist and the loop first, then the ss models at -40 C, with the case's parameters"
 }
 refuses comparator_deck_no_netlist {no comparator netlist} [list loop::write_comparator_deck $deck_folder bad tt {} [file join $deck_folder missing.spice]]
+if {[info exists text]} {
+    check comparator_deck_offset [expr {[regexp -line {^\s*alter @m\.xcomparator\.xmina\.msky130_fd_pr__nfet_01v8_lvt\[delvto\] = \$&shift$} $text]
+        && [regexp -line {^set offset_applied$} $text]}] "the offset shifts xmina and says so"
+}
+set fingers [file join $deck_folder fingers.spice]
+set channel [open $fingers w]
+puts $channel ".subckt comparator plus d1 tail1 vss\nX7 d1 plus tail1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2\nX9 tail1 plus d1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2\nX8 d2 plus tail1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2\n.ends"
+close $channel
+check input_devices_fingers [expr {[loop::input_devices $fingers] eq {x7 x9}}] "both fingers on d1 and tail1, in either order, and not the one on d2"
+set channel [open $fingers w]
+puts $channel ".subckt comparator plus d1 tail1 vss\nX8 d2 plus tail1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2\n.ends"
+close $channel
+refuses comparator_deck_no_input_device {no + input device} [list loop::write_comparator_deck $deck_folder bad tt {} $fingers]
 refuses comparator_deck_corner {unknown device corner} [list loop::write_comparator_deck $deck_folder bad nokit_cold {}]
 set saved_kit $env(PDK_ROOT)
 unset env(PDK_ROOT)

@@ -255,3 +255,33 @@ if {[catch {run_deck kick $kick_deck 600} result]} {
     check kick_ramp $pass [format "%.4f mV/ns in the loop at %.2f ns after EN against %.4f mV/ns from the one-switch model (ratio %.3f)" \
         $deck $time $hand $ratio]
 }
+
+# offset of the transistor comparator: a short loop that shifts its + input
+# device runs, and one whose device name is lost must say so and give no
+# figures
+source [file join $root analysis loop.tcl]
+set offset_folder [file join $folder offset]
+if {[catch {loop::write_comparator_deck $offset_folder shifted tt {crystal 14 offset 3m inject_time 0.1u}} shifted]} {
+    puts "fail comparator_offset_decks: $shifted"
+} else {
+    set channel [open $shifted]
+    set text [read $channel]
+    close $channel
+    set lost [file join $offset_folder lost.sp]
+    set channel [open $lost w]
+    puts -nonewline $channel [string map {xmina nosuch} $text]
+    close $channel
+    foreach {name path refused} [list comparator_offset_shifted $shifted 0 comparator_offset_lost $lost 1] {
+        if {[catch {run_deck $name $path 600} result]} {
+            puts "fail $name: $result"
+            continue
+        }
+        set said [string match "*error: the offset could not be set*" [lindex $result 0]]
+        set printed [regexp -line {^growth_pct = } [lindex $result 0]]
+        if {$refused} {
+            check $name [expr {$said && !$printed}] "the lost device is reported and no figure printed"
+        } else {
+            check $name [expr {!$said}] "the offset is set on xmina"
+        }
+    }
+}

@@ -241,18 +241,24 @@ Rqen qen vss 1meg
 .control
 set num_threads=1
 
-* Shift the transistor comparator's + input device by the offset, so that
-* the offset also holds during OFS and follows SWAP. The kit sets the
-* corner's own threshold shift in the same parameter, so add to it.
+* The case deck of the transistor comparator shifts its + input device by
+* the offset, in a control block of its own that runs ahead of this one, so
+* that the offset also holds during OFS and follows SWAP. A deck that did
+* not, or a device that could not be shifted, voids the run, because ngspice
+* would only print an error and go on without the offset.
 if comparator_kind = 3
-  op
-  let shift = @m.xcomparator.xmina.msky130_fd_pr__nfet_01v8_lvt[delvto] - offset_volts
-  alter @m.xcomparator.xmina.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shift
+  if $?offset_applied = 0
+    set offset_failed
+  end
 end
 run
 
-* Check that the transient reached its end
+* Check that the transient reached its end, with the offset in place
 let valid = 1
+if $?offset_failed
+  echo "error: the offset could not be set on the comparator's + input device"
+  let valid = 0
+end
 let last = length(time) - 1
 if time[last] lt stop_time*0.999
   echo "error: the transient ended early"
