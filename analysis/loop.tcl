@@ -148,7 +148,8 @@ proc loop::write_comparator_deck {folder name corner parameters {netlist ""}} {
 
     # Shift the + input device, every finger of it, by the offset on top of
     # the threshold shift that the kit sets for the corner, and say so to the
-    # loop deck, which voids the run where this failed
+    # loop deck, which voids the run where this failed. The shift goes to
+    # alter with six digits, so a read-back within 1 uV counts as taken.
     puts $channel ".control"
     foreach device $devices {
         set instance "@m.xcomparator.$device.msky130_fd_pr__nfet_01v8_lvt\[delvto\]"
@@ -159,7 +160,7 @@ proc loop::write_comparator_deck {folder name corner parameters {netlist ""}} {
         puts $channel "  alter $instance = \$&shift"
         puts $channel "  let moved = $instance"
         puts $channel "end"
-        puts $channel "if abs(moved - shift) gt 1e-9"
+        puts $channel "if abs(moved - shift) gt 1e-6"
         puts $channel "  set offset_failed"
         puts $channel "end"
     }

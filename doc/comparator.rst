@@ -509,8 +509,9 @@ not fit CI. A stage net runs some tens of micrometres of metal 3 and
 metal 4 against loads of kilohms, so the resistance left out should be small
 next to the devices', but it has not been measured. The block is 15,247 um^2. The extracted netlist holds
 417 devices (80 of them shorted dummies) and 613 capacitors; the stage nets
-carry 10 fF to 17 fF of wiring each (d1 46 fF and d2 39 fF, most of it in
-the pair's own rails), and ``cmp`` 7.5 fF.
+carry 10 fF to 17 fF of wiring each, ``cmp`` 7.5 fF, and ``d1`` 46 fF and
+``d2`` 39 fF, more than half of it to ``tail1`` and to each other, whose
+rails run beside theirs in the pair.
 
 That wiring is what slows the comparator. A stage's delay is its load
 resistance times the capacitance at its output, which the wiring roughly
@@ -900,7 +901,16 @@ folder gets the ngspice start-up settings that signoff uses, with the kit
 read in HSPICE compatibility mode. The control pins follow the loop's
 drivers, both Kelvin inputs are the block's VDD, and an added offset is a
 threshold shift of the ``+`` input device on top of the kit's own, so that it
-also holds during OFS and follows SWAP. The loop runs at 1.1 V and Rm
+also holds during OFS and follows SWAP. The case deck finds that device in
+the netlist by its nets (gate ``plus``, diffusions ``d1`` and ``tail1``), one
+instance in the schematic's and 16 fingers in the extracted one, shifts each
+in a control block of its own, and the loop deck voids a run in which any
+shift did not take; ngspice would otherwise print an error and run without
+the offset, as a first run of the extracted cases did. ``tests/loop_lib.tcl``
+checks the search on a netlist of three fingers, two of the device in
+either order and one on ``d2``, and ``tests/loop_model.tcl`` runs a short
+loop with the shift and one whose device name is lost, which must be
+reported with no figures. The loop runs at 1.1 V and Rm
 125 ohm at each device corner's process and temperature. The offsets are
 added to the comparator's own (-0.17 mV at tt).
 
