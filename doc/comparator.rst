@@ -1261,20 +1261,26 @@ systematic offset of the patched layout at tt is 76.7 mV (``signoff sim``,
 Cost
 ----
 
-In ``make test``, ``tests/comparator.tcl`` takes about one and a half CPU
-minutes and ``tests/loop_comparator.tcl`` 47.4 CPU minutes: eight 50 MHz
-cases of 239 s to 271 s each and eight 14.318 MHz cases of 80 s to 118 s, in
-the six-core run of ``.ci/run`` below, and 241 s to 291 s for the 50 MHz
-cases in the two-core run. One 50 MHz loop case with this comparator thus
-takes 240 s to 290 s, against 333 s for the one that the third review
-timed. The loop cases at ff_hot_high and tt_hot_res_high, and those
-with 1 mV, are left to ``make loop-comparator`` to keep CI within an hour on
-two cores; that design run took 197 CPU minutes. The run of ``signoff sim``
-on the full grid is not part of CI.
+On the extracted comparator one run of the offset bench takes 7.8 s and one
+of the delay bench 55 s at tt, so the signoff run of the injector, with its
+eight corners, 30 offset samples and the planted fault's 30 more, took
+20.7 CPU minutes (2 minutes 53 s on eight cores, 2026-12-21), against about
+7 that the schematic's bench times give for the same runs. Drawing the comparator takes about a second, and its
+layout checks in ``make check-layout`` about five.
 
-``.ci/run`` on a clean clone of this change with an empty HOME, held to six
-cores (``taskset -c 2-7``), took 18 minutes 38 s and 84.4 CPU minutes on
-2026-12-21; the same on two cores (``taskset -c 0,1``), run at the same
-time, took 44 minutes 18 s and 84.5 CPU minutes. The input-matrix schematic's change took 25.6 minutes
-on two cores (47.5 CPU minutes); the difference is the eight loop cases at
-ss_cold_low that ``make test`` now runs.
+In ``make test``, ``tests/comparator.tcl`` takes about 67 CPU seconds and
+``tests/loop_comparator.tcl`` about 50 CPU minutes: eight 50 MHz cases of
+239 s to 297 s and eight 14.318 MHz cases of 82 s to 106 s, in a run of the
+test alone, two at a time (2026-12-21).
+``tests/loop_model.tcl``'s two short loops for the offset shift add about
+26 s. The loop cases at ff_hot_high and tt_hot_res_high, and those with
+1 mV, are left to ``make loop-comparator`` to keep CI within an hour on two
+cores. A 50 MHz case with the extracted comparator takes about 25 CPU
+minutes against about 5 with the schematic, which is why ``make
+loop-comparator-extracted`` runs the two offsets only and no CI step runs it.
+
+``.ci/run`` on a clean clone of the change that drew the layout, with an
+empty HOME and held to two cores (``taskset -c 0,1``), took 43 minutes 40 s
+and 82 CPU minutes on 2026-12-21 (376 passed, 0 failed, 9 listed misses);
+the later changes of this guide's version add the two short loops and
+change the loop decks' offset shift, not their run time.

@@ -37,15 +37,18 @@ On a fresh machine two commands are needed:
 `make` runs `signoff run` on `signoff/primitives.toml` and
 `signoff/injector.toml`. `make release` runs `signoff/injector_full.toml` with
 `--release`. `make check-layout` runs the guard-ring and centroid checks of
-`kusel/check.tcl` on the test cells and the comparator, and `make analysis` prints the injector's
-hand analysis (`doc/analysis.rst` explains it). `make loop-study` runs the
+`kusel/check.tcl` on the test cells and the comparator, and `make analysis`
+prints the injector's hand analysis (`doc/analysis.rst` explains it). `make loop-study` runs the
 behavioural loop over the candidates of the loop architecture, about 20 CPU
 minutes for each candidate's 48 cases (13 CPU minutes for each of the five
 time-lead candidates in a run on 2026-12-21), and `make loop-comparator`
 runs the loop around the transistor comparator's schematic at four device
 corners, about three and a quarter CPU hours (197 CPU minutes in a run on
 2026-12-21). `make loop-comparator-extracted` runs the same loop around the
-extracted comparator at tt, ss_cold_low and ff_hot_high. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+extracted comparator at tt, ss_cold_low and ff_hot_high with offsets of
+0.1 mV and 3 mV, about six and a half CPU hours (at tt its 50 MHz cases
+took 1391 s to 1420 s each and its 14.318 MHz cases 542 s to 598 s, six at
+a time, on 2026-12-21). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure is on the pending list, which is what CI accepts
 while the design is being built. `.ci/run` installs what is missing and runs
 both commands.
