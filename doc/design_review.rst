@@ -768,3 +768,20 @@ following. The comparator guide (Layout) gives the runs behind each figure.
      - The comparator is signed off with capacitance only. The wire
        resistance left out has not been measured.
      - not verified
+   * - 50
+     - Major
+     - In the behavioural loop the extracted comparator keeps growth of
+       40 % and period error of 0.5 % in 9 of the 24 cases at tt,
+       ss_cold_low and ff_hot_high, against 18 for its schematic; the
+       50 MHz slow end misses at every corner and every 50 MHz case misses
+       at ss_cold_low (least growth 24.4 %).
+     - None yet beyond finding 46; the cases are listed with their figures.
+     - ``kusel:case:loop_comparator_extracted`` in ``signoff/pending``
+   * - 51
+     - Minor
+     - The loop deck shifted the comparator's input device by its schematic
+       name, which the extracted netlist lacks, and ngspice ran on without
+       the offset.
+     - The case deck finds the device's fingers by their nets and the loop
+       deck voids a run in which a shift did not take.
+     - ``tests/loop_lib.tcl`` and ``tests/loop_model.tcl``
