@@ -342,6 +342,17 @@ proc kusel::route::tracks {stubs spines widths} {
     return [concat $tracks $own]
 }
 
+# Return the height of a channel that takes a set of stubs: a space below
+# every track and one above the last
+proc kusel::route::height {stubs spines widths} {
+    set space [setting track_space]
+    set height $space
+    foreach track [tracks $stubs $spines $widths] {
+        set height [expr {$height + [lindex $track 0] + $space}]
+    }
+    return $height
+}
+
 # Draw a channel whose lowest track starts at y: its tracks and the drops
 # from every stub to its net's track. Return the channel's top, and each
 # net's track as a box.
@@ -402,7 +413,8 @@ proc kusel::channel {args} {
             }
         }
     }
-    return [dict create top [kusel::snap [expr {$level}]] tracks $boxes]
+    set top [kusel::snap [expr {$y + [kusel::route::height $stubs $spines $widths]}]]
+    return [dict create top $top tracks $boxes]
 }
 
 # Draw the metal 4 spines that join a net's tracks in every channel, with a

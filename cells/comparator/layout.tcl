@@ -142,6 +142,7 @@ set bands [list \
 
 # draw every band once in a scratch cell to learn where its stubs fall
 ::magic::load kusel_scratch
+set drop_width [kusel::route::setting m4_width]
 set drafts {}
 set places {}
 set members {}
@@ -156,11 +157,11 @@ foreach groups $bands index [kusel::range [llength $bands]] {
             m2 {dict lappend members $net $index}
             m4 {
                 dict lappend members $net $index
-                lappend blocked [list $net $x 0.34 $index]
+                lappend blocked [list $net $x $drop_width $index]
             }
             m4d {
                 dict lappend members $net [expr {$index - 1}]
-                lappend blocked [list $net $x 0.34 [expr {$index - 1}]] [list $net $x 0.34 $index]
+                lappend blocked [list $net $x $drop_width [expr {$index - 1}]] [list $net $x $drop_width $index]
             }
         }
     }
@@ -188,12 +189,7 @@ set spines [kusel::route::place_spines $reach [dict filter $places script {net x
 proc channel_height {up index} {
     global drafts spines widths
     set down [lsearch -all -inline -index 3 [lindex $drafts $index] m4d]
-    set space [kusel::route::setting track_space]
-    set height $space
-    foreach track [kusel::route::tracks [concat $up $down] $spines $widths] {
-        set height [expr {$height + [lindex $track 0] + $space}]
-    }
-    return [expr {$height + 0.3}]
+    return [expr {[kusel::route::height [concat $up $down] $spines $widths] + 0.3}]
 }
 
 # Draw each band and route it in the channel above it, then join the
