@@ -7,7 +7,7 @@ NETLIST_CELLS = $(PRIMITIVE_CELLS) comparator
 KUSEL = $(wildcard kusel/*.tcl)
 LAYOUT_CHECKS = cc_pair_tc:d1:d2 guard_ring_tc:d1:d2 mirror_tc:din:dout switch_array_tc comparator:d1:d2
 
-.PHONY: all layouts netlists signoff release test check-layout analysis loop-study loop-comparator loop-comparator-extracted clean
+.PHONY: all layouts netlists design-netlist design signoff release test check-layout analysis loop-study loop-comparator loop-comparator-extracted clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -20,9 +20,19 @@ build/gds/%.gds: cells/%/layout.tcl cells/draw.tcl $(KUSEL)
 	CELL=$* $(MAGIC) cells/draw.tcl </dev/null
 	test -s $@
 
+build/gds/comparator.gds: cells/comparator/rows.tcl
+
 .SECONDEXPANSION:
 build/netlist/%.spice: cells/$$*/$$*.sch cells/netlist.sh
 	cells/netlist.sh $* $@
+
+design-netlist: build/netlist/comparator_design.spice
+
+build/netlist/comparator_design.spice: build/netlist/comparator.spice cells/comparator/design.tcl cells/comparator/devices.tcl cells/comparator/rows.tcl kusel/rules.tcl kusel/draw.tcl
+	tclsh cells/comparator/design.tcl build/netlist/comparator.spice $@
+
+design: design-netlist
+	signoff sim signoff/design.toml delay --schematic
 
 signoff: layouts netlists
 	signoff run signoff/primitives.toml

@@ -8,8 +8,12 @@ namespace eval loop {
     variable comparator_model [file join $root benches model loop_comparator.sp]
     variable comparator_netlist [file join $root build netlist comparator.spice]
 
-    # device corners of the transistor comparator: kit section and temperature
-    variable device_corners {tt {tt 27} ss_cold_low {ss -40} ff_hot_high {ff 85} tt_hot_res_high {tt 85}}
+    # Device corners of the transistor comparator: process, res and cap
+    # corner and temperature, as the sign-off configuration sets them. The
+    # comparator's loads are poly resistors, so the res corner counts.
+    variable device_corners {
+        tt {tt typical 27} ss_cold_low {ss high -40} ff_hot_high {ff low 85} tt_hot_res_high {tt high 85}
+    }
 
     # Ends of the sense array's spread. The raw array spreads as its unit does
     # over the CI corners, and the tracked array as the reference resistor
@@ -131,12 +135,12 @@ proc loop::write_comparator_deck {folder name corner parameters {netlist ""}} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set"
     }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file exists $library]} {
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    if {![file exists [file join $library sky130.lib.spice]]} {
         error "no kit models at $library"
     }
     set devices [input_devices $netlist]
-    lassign [dict get $device_corners $corner] section temperature
+    lassign [dict get $device_corners $corner] process resistance temperature
     file mkdir $folder
     # ngspice start-up settings as signoff sets them; without the kit's
     # compatibility mode the comparator's delay moves by up to 0.6 ns at the
@@ -168,7 +172,23 @@ proc loop::write_comparator_deck {folder name corner parameters {netlist ""}} {
     puts $channel ".endc"
     puts $channel ".include [file normalize $netlist]"
     puts $channel ".include $comparator_model"
-    puts $channel ".lib $library $section"
+
+    # the kit's models at the corner, included as its own corner sections
+    # do, with the res and cap corner of the sign-off corner
+    set short [dict get {typical nom high high low low} $resistance]
+    foreach parameter {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+        puts $channel ".param $parameter"
+    }
+    foreach file [list \
+            continuous/parameters_fet_$process.spice \
+            continuous/parameters_res_$short.spice \
+            continuous/parameters_cap_$short.spice \
+            continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice \
+            continuous/models_diodes.spice continuous/models_resistors.spice continuous/models_capacitors.spice \
+            corners/$process.spice corners/$process/specialized_cells.spice \
+            rescap/res_${resistance}__cap_$resistance.spice rescap/res_${resistance}__cap_${resistance}__lin.spice] {
+        puts $channel ".include [file join $library $file]"
+    }
     puts $channel ".temp $temperature"
     puts $channel ".param comparator_type=3"
     dict for {key value} $parameters {

@@ -37,19 +37,19 @@ proc write_cases {folder cases {netlist ""}} {
 }
 
 # Design run over four device corners on the schematic, or with "extracted"
-# over three corners and the test's two offsets on the extracted comparator,
+# over three corners and two offsets of each sign on the extracted comparator,
 # because each of its 50 MHz cases takes about 25 CPU minutes, when run as a
 # script
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {$::argv eq "extracted"} {
         set folder [file join $loop::root build loop_comparator_extracted]
         set corners {tt ss_cold_low ff_hot_high}
-        set offsets {0.1 3}
+        set offsets {0.1 3 -0.1 -3}
         set netlist [file join $loop::root build extracted comparator.spice]
     } elseif {$::argv eq ""} {
         set folder [file join $loop::root build loop_comparator]
         set corners {ff_hot_high tt_hot_res_high tt ss_cold_low}
-        set offsets {0.1 1 3}
+        set offsets {0.1 1 3 -0.1 -1 -3}
         set netlist ""
     } else {
         puts stderr "usage: tclsh analysis/loop_comparator.tcl ?extracted?"

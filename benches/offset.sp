@@ -25,14 +25,14 @@ Ecopy_minus copy_minus 0 xdut.minus 0 1
 Ecopy_d1 copy_d1 0 xdut.d1 0 1
 Ecopy_d2 copy_d2 0 xdut.d2 0 1
 Ecopy_tail1 copy_tail1 0 xdut.tail1 0 1
-Ecopy_nbias copy_nbias 0 xdut.nbias 0 1
-Xcopy_ina copy_d1 copy_plus copy_tail1 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=64 nf=16
+Ecopy_ibias copy_ibias 0 ibias 0 1
+Xcopy_ina copy_d1 copy_plus copy_tail1 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=128 nf=16
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.14 / W' nrs='0.14 / W'
-Xcopy_inb copy_d2 copy_minus copy_tail1 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=64 nf=16
+Xcopy_inb copy_d2 copy_minus copy_tail1 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=128 nf=16
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.14 / W' nrs='0.14 / W'
-Xcopy_tail1 copy_tail1 copy_nbias 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=46 nf=23
+Xcopy_tail1 copy_tail1 copy_ibias 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=128 nf=32
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.14 / W' nrs='0.14 / W'
 
@@ -79,8 +79,7 @@ print offset_mv
 
 * Operating point at the trip point. The headroom is the least VDS minus
 * VDSAT over the input pair and its tail, the devices of the first stage that
-* must stay in saturation (its loads are p-channel devices in triode by
-* design), as read on their copies
+* must stay in saturation, as read on their copies
 alter vinput dc = $&trip
 op
 let margin_ina = abs(@m.xcopy_ina.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcopy_ina.msky130_fd_pr__nfet_01v8_lvt[vdsat])

@@ -107,9 +107,10 @@ to 2.0 mV at tt, because its diodes needed so much gate voltage that the
 mirrors' drain voltages differed widely; with these sizes it is -0.33 mV to
 0.06 mV over the CI corners (Figures).
 
-The schematic is written by ``cells/comparator/schematic.tcl`` from its
-device table, with a net label on every terminal. Run it with ``tclsh``
-after changing the table, and commit the schematic and symbol with it.
+The schematic is written by ``cells/comparator/schematic.tcl`` from the
+device table in ``cells/comparator/devices.tcl``, with a net label on every
+terminal. Run it with ``tclsh`` after changing the table, and commit the
+schematic and symbol with it.
 ``tests/comparator.tcl`` checks that the committed views are its output.
 
 Devices
@@ -430,7 +431,7 @@ Layout
 ------
 
 ``cells/comparator/layout.tcl`` draws the comparator from kusel's
-generators. The block is a stack of bands, each a line of groups in tap
+generators, with the rows listed in ``cells/comparator/rows.tcl``. The block is a stack of bands, each a line of groups in tap
 rings of their own: p+ rings around n-channel groups and n+ rings around
 p-channel groups, the reference's second and third diodes in wells tied to
 ``vref`` and ``vmid``. From the bottom up the bands are:
@@ -531,6 +532,27 @@ loads in a ring beside it in one band (3.74 ns at sf_cold_low against
 ``delay_ramp50`` carry those records as their ``out_of_reach`` lists; the
 step row's limit is in the locked specification, which has no such list,
 so its pending row names them.
+
+``make design-netlist`` writes ``build/netlist/comparator_design.spice`` for
+design runs, not for signoff: the schematic netlist with each device's
+diffusion areas and perimeters as the rows draw them, the 80 dummies as
+devices of their own, and the wiring expected of the layout as capacitors to
+``vss``, 30 fF on ``d1`` and ``d2`` and 4 fF on each later net of the chain
+(set in ``devices.tcl``). ``cells/comparator/design.tcl`` reads the row
+tables, splits a diffusion between two gates in half and gives an end one
+whole to its gate, as Magic does, and stops on a finger that matches no
+schematic device or two, and on a device whose fingers do not add up to its
+W and nf. ``tests/design_netlist.tcl`` checks it on rows worked by hand and
+against the extraction, net by net. Magic writes a device whose two
+diffusions are one net (a dummy, or Mcs4a and Mcs4b) with the whole of that
+net's diffusion of its type as its source area, and leaves every other
+device on the net its own share, so the extracted netlist carries those nets'
+diffusion twice: ``tail1`` 62.06 um^2 against 33.06 um^2 drawn, ``vdd``
+499.87 um^2 against 119.15 um^2. Taking the whole-net figure where Magic
+writes one, every net but ``vdd`` agrees to 0.00001 um^2. On ``vdd`` the
+n-type figure, 272.485 um^2 on the replica's right dummy, holds the n-taps,
+which the tech file counts with n-diffusion, against 2.32 um^2 of n-channel
+diffusion drawn; the test's row for it is on the pending list.
 
 The planted half-width device also halves Mina in the layout script, where
 the pair is then drawn as two plain rows of 16 fingers, 2 um for Mina and

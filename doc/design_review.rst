@@ -785,3 +785,105 @@ following. The comparator guide (Layout) gives the runs behind each figure.
      - The case deck finds the device's fingers by their nets and the loop
        deck voids a run in which a shift did not take.
      - ``tests/loop_lib.tcl`` and ``tests/loop_model.tcl``
+
+
+Review at the fourth landing
+----------------------------
+
+The review of the drawn comparator measured its extraction and gave these
+findings; 52 to 55 are its measurements, 56 a run that the reviewer's case
+prompted, and 57 to 60 the reviewer's. The comparator guide gives the runs
+behind each response.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 36 30 20
+
+   * - No.
+     - Severity
+     - Finding
+     - Response
+     - Verified by
+   * - 52
+     - Blocker
+     - The chain's own nets carry nearly all of the extracted comparator's
+       slowdown (3.79 ns at sf_cold_low as drawn, 2.42 ns with their wiring
+       removed), and the replica bias gives the cold corners 322 uA to
+       331 uA against 725.7 uA at ff_hot_high.
+     - The chain is designed on a design netlist with the layout's
+       diffusions, dummies and 30 fF and 4 fF of wiring, with poly resistor
+       loads on tails mirrored from IBIAS (600 uA to 710 uA over the CI
+       corners). On it the step is 2.18 ns or less at every CI corner. The
+       chain is drawn in the old floorplan, where the step after extraction
+       misses at ss_hot_low and tt_hot_res_high; the layout by signal flow
+       follows.
+     - ``make design`` (signoff/design.toml); ``injector:spec:delay`` in
+       ``signoff/pending``
+   * - 53
+     - Blocker
+     - Magic's extraction with resistance moved the trip point at tt by
+       1.3 mV, which offset_3sigma's margin would not have covered.
+     - Not answered by this change: the sign-off with resistance comes
+       with the layout by signal flow. The new chain's offset_3sigma has 3 mV to spare at tt
+       after extraction (2.97 mV against 6 mV).
+     - not verified
+   * - 54
+     - Major
+     - A 50 MHz loop run on the extracted comparator costs 1057 s of CPU;
+       merging fingers cuts it to 404 s, but dropping the dummies is not
+       exact.
+     - Not answered by this change; the merged simulation netlist comes
+       with the layout by signal flow.
+     - not verified
+   * - 55
+     - Major
+     - Every comparator loop case used a positive offset, so the other
+       latch state was never run with the transistor comparator.
+     - The loop cases take offsets of each sign: ``make loop-comparator``
+       runs 0.1, 1 and 3 mV of each sign at four corners, and the CI test
+       the two ends that missed most, in both latch states, at tt and
+       ss_cold_low.
+     - ``tests/loop_comparator.tcl``; the comparator guide, In the loop
+   * - 56
+     - Blocker
+     - On the schematic the offset sigma reached 2.07 mV and mean plus three
+       sigma 6.57 mV at sf points of the full grid, which CI never sampled.
+     - Resistor loads and an input pair of the same area with a shorter
+       gate: sigma 1.01 mV to 1.67 mV and the three-sigma band within
+       -5.46 mV and 4.64 mV at all 20 points on the schematic; CI samples the
+       offset at sf_cold_low as well as tt.
+     - ``offset_sigma_sf`` and ``offset_3sigma_sf`` in
+       ``signoff/injector.toml``; the full grid at release
+   * - 57
+     - Blocker
+     - The resistance sign-off, the merged netlist and CI time did not
+       close together.
+     - CI time is held by running a subset of the loop cases in
+       ``make test`` (the comparator guide, Cost); the extraction tolerance
+       and the merged netlist come with the layout by signal flow.
+     - ``.ci/run`` on two cores
+   * - 58
+     - Major
+     - A merged device written as ``m = N`` alone gets one finger's
+       mismatch.
+     - No merged netlist is written yet; the trap is recorded for it.
+     - not verified
+   * - 59
+     - Major
+     - The drawn devices add 0.26 ns at sf_cold_low with no chain wiring,
+       and chain wiring costs about 7 ps a femtofarad, so a 0.3 ns layout
+       allowance was spent before any route.
+     - The chain is judged on the design netlist, which carries the drawn
+       diffusions and dummies; its delays sit 0.11 ns to 0.18 ns behind the
+       plain schematic's, and the sensitivity of each net (3 ps to 10 ps a
+       femtofarad on the step) is given for the layout to keep within.
+     - ``tests/design_netlist.tcl``; the comparator guide, Design netlist
+   * - 60
+     - Minor
+     - res_xhigh_po rises 1.36 times at ss_cold_low, and the ss corners run
+       res high.
+     - The loads are res_high_po, whose value moves with the res corner and
+       a positive 0.05 % per kelvin; the chain is judged at both ss corners
+       and both tt res corners, and the loop decks now load each corner's
+       res and cap models.
+     - the delay rows at every CI corner; ``tests/loop_lib.tcl``

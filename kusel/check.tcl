@@ -75,6 +75,12 @@ proc kusel::check::read_devices {path} {
                 error "$path line $number: cannot read the scale \"$line\""
             }
             set unit [expr {$length * 1e-8}]
+        } elseif {[regexp {^device rsubckt (\S+) -?\d+ -?\d+ -?\d+ -?\d+ } $line -> model]} {
+            # A poly resistor has no gate and no diffusion, so neither
+            # check counts it, but its line must still read as one
+            if {![string match sky130_fd_pr__res_* $model]} {
+                error "$path line $number: cannot read the device (a resistor of model $model)"
+            }
         } elseif {[string match "device *" $line] || [string match "fet *" $line]} {
             if {[catch {kusel::check::parse_device $line} device]} {
                 error "$path line $number: cannot read the device ($device)"

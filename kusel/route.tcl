@@ -148,6 +148,46 @@ proc kusel::pair_device {args} {
     return [dict create bbox $bbox stubs $stubs pair $pair]
 }
 
+# Draw a poly resistor with kusel::poly_resistor, its body along y, and
+# give each end a stub. The stubs sit a drop's pitch apart, r0 left of the
+# body's centre line and r1 right of it, so that the drop of either end
+# passes clear of the other end's stub. A head narrower than that reaches
+# its stub through a metal 1 tab. The box reaches half a pitch beyond each
+# stub and starts at x, so that the drops of the devices and the ring beside
+# the resistor keep their pitch from its drops. Nets maps the ends r0 and
+# r1 to the block's nets.
+proc kusel::res_device {args} {
+    set o [kusel::options res_device {-w 0.35 -l 1 -x 0 -y 0 -nets {} -side up} $args]
+    dict with o {}
+    kusel::route::check_side res_device $side
+    foreach terminal {r0 r1} {
+        if {![dict exists $nets $terminal]} {
+            kusel::fail res_device "-nets gives no net for $terminal"
+        }
+    }
+    kusel::check_length res_device -w $w
+    kusel::check_length res_device -x $x
+    set pitch [kusel::route::setting [expr {$side eq "up" ? "drop_pitch" : "m4_pitch"}]]
+    set offset [expr {$pitch / 2.0}]
+    set drawn [kusel::poly_resistor -w $w -l $l -x [kusel::snap [expr {$x + max(0.0, $pitch - $w / 2.0)}]] -y $y]
+    lassign [dict get $drawn bbox] left bottom right top
+
+    # a stub on each head, joined to its pad
+    set centre [expr {($left + $right) / 2.0}]
+    set boxes [list [dict get $drawn bbox]]
+    set stubs {}
+    foreach terminal {r0 r1} sign {-1 1} {
+        lassign [dict get $drawn pins $terminal] p0 p1 p2 p3
+        set stub_x [kusel::snap [expr {$centre + $sign * $offset}]]
+        set stub_y [kusel::snap [expr {($p1 + $p3) / 2.0}]]
+        set tab [list [expr {min($p0, $stub_x - 0.16)}] [expr {$stub_y - 0.16}] [expr {max($p2, $stub_x + 0.16)}] [expr {$stub_y + 0.16}]]
+        kusel::paint metal1 {*}$tab
+        lappend boxes $tab [list [expr {$stub_x - $offset}] $stub_y [expr {$stub_x + $offset}] $stub_y]
+        lappend stubs [kusel::route::stub [dict get $nets $terminal] $stub_x $stub_y $side]
+    }
+    return [dict create bbox [kusel::bounds $boxes] stubs $stubs resistor $drawn]
+}
+
 # Return how far below its base a device entry reaches
 proc kusel::route::depth {entry} {
     set kind [lindex $entry 0]
@@ -156,12 +196,17 @@ proc kusel::route::depth {entry} {
         set reach [expr {[kusel::rule poly_endcap] + [kusel::rule poly_space] + [kusel::rule licon] + 2 * [kusel::rule poly_licon]}]
         return [expr {3 * $reach + 0.3 + [dict get $options -w]}]
     }
+    if {$kind eq "res"} {
+        return 0.0
+    }
     return [kusel::rule poly_endcap]
 }
 
 # Draw a group of devices side by side inside a tap ring, the ring's outer
 # box starting at x and no lower than y. Each device is "mos OPTIONS" for
-# kusel::device or "pair OPTIONS" for kusel::pair_device. Return the ring's
+# kusel::device, "pair OPTIONS" for kusel::pair_device or "res OPTIONS" for
+# kusel::res_device. A resistor's substrate terminal is the ring's: the
+# substrate in a ptap ring and the n-well in an ntap ring. Return the ring's
 # box and the stubs of the devices and of the ring.
 proc kusel::group {args} {
     set o [kusel::options group {-ring ptap -net vss -x 0 -y 0 -devices {} -clearance 0.5 -side up} $args]
@@ -172,6 +217,15 @@ proc kusel::group {args} {
     }
     if {![llength $devices]} {
         kusel::fail group "-devices is empty"
+    }
+
+    # keep the ring and the other devices off any resistor
+    set gap [kusel::route::setting device_gap]
+    set res_gap $gap
+    if {[lsearch -index 0 $devices res] >= 0} {
+        set ring_space [kusel::rule [expr {$ring eq "ptap" ? "res_diff_space" : "res_ndiff_space"}]]
+        set clearance [expr {max($clearance, $ring_space)}]
+        set res_gap [expr {max($gap, [kusel::rule res_ndiff_space], [kusel::rule res_poly_space])}]
     }
 
     # devices from the left, all on one base
@@ -186,9 +240,14 @@ proc kusel::group {args} {
     set base [kusel::snap [expr {$y + $margin + $base}]]
     set boxes {}
     set stubs {}
+    set previous ""
     foreach entry $devices {
         set kind [lindex $entry 0]
         set options [lrange $entry 1 end]
+        if {$previous ne ""} {
+            set space [expr {"res" in [list $kind $previous] ? $res_gap : $gap}]
+            set cursor [kusel::snap [expr {[lindex $boxes end 2] + $space}]]
+        }
         switch -- $kind {
             mos {set drawn [kusel::device {*}$options -x $cursor -y $base -side $side]}
             pair {
@@ -197,11 +256,12 @@ proc kusel::group {args} {
                 }
                 set drawn [kusel::pair_device {*}$options -x $cursor -y $base]
             }
-            default {kusel::fail group "device kind \"$kind\" is neither mos nor pair"}
+            res {set drawn [kusel::res_device {*}$options -x $cursor -y $base -side $side]}
+            default {kusel::fail group "device kind \"$kind\" is not mos, pair or res"}
         }
         lappend boxes [dict get $drawn bbox]
         lappend stubs {*}[dict get $drawn stubs]
-        set cursor [kusel::snap [expr {[lindex [dict get $drawn bbox] 2] + [kusel::route::setting device_gap]}]]
+        set previous $kind
     }
 
     # the ring and its stub near its left corner on the side that it leaves

@@ -70,6 +70,24 @@ namespace eval kusel::rules {
     variable nwell_width 0.84
     variable nwell_space 1.27
     variable nwell_ndiff 0.34
+
+    # P+ poly resistor (res_high_po)
+    variable res_widths {0.35 0.69 1.41 2.85 5.73}
+    # Magic extracts L as the drawn body plus 0.08 um into each head
+    variable res_l_extra 0.16
+    # L 0.5 would draw a 0.34 um body, under the 0.35 um xhrpoly width rule
+    variable res_l_min 0.51
+    variable res_head 2.16
+    # leaves a 0.17 um mcon across the narrowest head
+    variable res_mcon_inset 0.09
+
+    # resistor spacing
+    variable res_space 0.21
+    variable res_diff_space 0.48
+    # The RPM implant of a narrow resistor grows to 1.27 um wide, so N+
+    # diffusion and other poly keep further off than poly.9's 0.48 um.
+    variable res_ndiff_space 0.785
+    variable res_poly_space 0.66
 }
 
 # Return a rule value by name

@@ -18,6 +18,7 @@ set scripts [list \
     [list tests/loop_lib.tcl tclsh] \
     [list tests/loop_model.tcl tclsh] \
     [list tests/comparator.tcl tclsh] \
+    [list tests/design_netlist.tcl tclsh] \
     [list tests/loop.tcl tclsh] \
     [list tests/loop_comparator.tcl tclsh]]
 

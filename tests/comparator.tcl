@@ -114,7 +114,7 @@ if {[catch {figure $output delay_back_kick_ns} value]} {
 
 # Plant the first stage's nets at one bias, with the pair's gates 20 mV
 # apart so that a swapped gate shows
-set first_stage {plus 1.2 minus 1.18 d1 1.0 d2 1.0 tail1 0.5 nbias 0.67}
+set first_stage {plus 1.2 minus 1.18 d1 1.0 d2 1.0 tail1 0.5 ibias 0.67}
 
 # Run the offset bench on a stand-in with a planted trip, the first stage's
 # nets with some replaced, and leaks from XA (PH high, SWAP low first, then
@@ -181,9 +181,9 @@ proc reference_margins {cases} {
             lappend lines "V${name}_$net ${name}_$net 0 $level"
         }
         foreach {device drain gate source size} {
-            ina d1 plus tail1 {L=2 W=64 nf=16}
-            inb d2 minus tail1 {L=2 W=64 nf=16}
-            tail tail1 nbias {} {L=1 W=46 nf=23}
+            ina d1 plus tail1 {L=1 W=128 nf=16}
+            inb d2 minus tail1 {L=1 W=128 nf=16}
+            tail tail1 ibias {} {L=0.5 W=128 nf=32}
         } {
             set source [expr {$source eq "" ? 0 : "${name}_$source"}]
             lappend lines "X${name}_$device ${name}_$drain ${name}_$gate $source 0 sky130_fd_pr__nfet_01v8_lvt $size $geometry"
@@ -210,7 +210,7 @@ set headroom_cases {
     headroom_first_least {ina tail inb} {d1 0.86 d2 1.2}
     headroom_second_least {inb ina tail} {d1 0.92 d2 0.80}
     headroom_tail_least {tail inb ina} {d1 1.2 d2 1.1}
-    headroom_past_limit {ina tail inb} {d1 0.708 d2 1.2}
+    headroom_past_limit {ina tail inb} {d1 0.697 d2 1.2}
 }
 set cases {}
 set headroom {}

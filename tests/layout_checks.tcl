@@ -48,6 +48,9 @@ refuses centroid_missing_net {no device has a drain on dc} {kusel::check_centroi
 puts "  unreadable inputs"
 refuses layout_missing {no built layout} {kusel::check_centroid no_such_cell da db}
 refuses extraction_garbled {cannot read the device} {kusel::check::read_devices tests/cases/garbled.ext}
+check extraction_resistor_skipped [expr {![catch {kusel::check::read_devices tests/cases/resistor.ext} read]
+    && [llength [dict get $read devices]] == 1}] "a poly resistor's line reads, and only the n-channel device is a device"
+refuses extraction_resistor_model {a resistor of model} {kusel::check::read_devices tests/cases/resistor_wrong_model.ext}
 refuses extraction_without_scale {no scale line} {kusel::check::read_devices tests/cases/unscaled.ext}
 refuses extraction_missing {cannot read the extraction} {kusel::check::read_devices tests/cases/no_such_file.ext}
 refuses layout_garbled {cannot read "rect} {kusel::check::read_layout tests/cases/garbled.mag}

@@ -52,10 +52,13 @@ if {[catch {loop::write_comparator_deck $deck_folder case_ss ss_cold_low {crysta
     close $channel
     set netlist_line [lsearch -regexp [split $text \n] {^\.include .*build/netlist/comparator\.spice$}]
     set include_line [lsearch -regexp [split $text \n] {^\.include .*loop_comparator\.sp$}]
-    set library_line [lsearch -regexp [split $text \n] {^\.lib .*sky130\.lib\.spice ss$}]
+    set library_line [lsearch -regexp [split $text \n] {^\.include .*continuous/parameters_fet_ss\.spice$}]
+    set res_line [lsearch -regexp [split $text \n] {^\.include .*continuous/parameters_res_high\.spice$}]
+    set rescap_line [lsearch -regexp [split $text \n] {^\.include .*rescap/res_high__cap_high\.spice$}]
     check comparator_deck [expr {$netlist_line >= 0 && $include_line > $netlist_line && $library_line > $include_line
+        && $res_line > $include_line && $rescap_line > $include_line
         && [regexp -line {^\.temp -40$} $text] && [regexp -line {^\.param comparator_type=3$} $text]
-        && [regexp -line {^\.param offset=3m$} $text]}] "the schematic's netlist and the loop first, then the ss models at -40 C, with the case's parameters"
+        && [regexp -line {^\.param offset=3m$} $text]}] "the schematic's netlist and the loop first, then the ss models with res high at -40 C, with the case's parameters"
 }
 refuses comparator_deck_no_netlist {no comparator netlist} [list loop::write_comparator_deck $deck_folder bad tt {} [file join $deck_folder missing.spice]]
 if {[info exists text]} {

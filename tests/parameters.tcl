@@ -68,4 +68,25 @@ refuses pair_nets_missing {no net for gb} {kusel::pair_device -nets {ga a da c d
 refuses channel_drops_close {closer than} {kusel::channel -y 170 -stubs {{a 0 169 m2} {b 0.4 169 m2}}}
 accepts channel_drops_apart {kusel::channel -y 180 -stubs {{a 0 179 m2} {b 0.42 179 m2}}}
 refuses channel_m4_drops_close {closer than} {kusel::channel -y 190 -stubs {{a 0 195 m4d} {b 0.6 195 m4d}}}
+
+puts "  poly_resistor"
+refuses res_w_not_kit {-w 1.0 um} {kusel::poly_resistor -w 1.0 -l 5 -y 200}
+refuses res_w_off_kit {-w 2.845 um} {kusel::poly_resistor -w 2.845 -l 5 -y 200}
+refuses res_w_not_number {-w "wide"} {kusel::poly_resistor -w wide -l 5 -y 200}
+foreach w {0.35 0.69 1.41 2.85 5.73} y {200 210 220 230 240} {
+    accepts res_w_$w [list kusel::poly_resistor -w $w -l 5 -y $y]
+}
+refuses res_l_under_minimum {-l 0.505 um} {kusel::poly_resistor -w 0.35 -l 0.505 -y 250}
+accepts res_l_at_minimum {kusel::poly_resistor -w 0.35 -l 0.51 -y 250}
+refuses res_l_off_grid {-l 5.002 um} {kusel::poly_resistor -w 0.35 -l 5.002 -y 250}
+accepts res_along_x {kusel::poly_resistor -w 0.69 -l 5 -dir x -y 256}
+refuses res_dir {-dir z} {kusel::poly_resistor -dir z -y 260}
+refuses res_unknown_option {unknown option -length} {kusel::poly_resistor -length 5 -y 260}
+refuses res_odd_arguments {options come in pairs} {kusel::poly_resistor -w 0.35 -l}
+
+puts "  resistors in groups"
+refuses group_res_no_r1 {no net for r1} {kusel::group -devices {{res -w 0.35 -l 5 -nets {r0 a}}} -y 270}
+refuses group_res_no_r0 {no net for r0} {kusel::group -devices {{res -w 0.35 -l 5 -nets {r1 b}}} -y 270}
+accepts group_res_beside_mos {kusel::group -devices {{mos -nf 1 -sd {s d}} {res -w 0.35 -l 5 -nets {r0 a r1 b}}} -y 270}
+accepts group_res_down {kusel::group -ring ntap -net vdd -side down -devices {{res -w 0.69 -l 5 -nets {r0 a r1 b}}} -y 290}
 exit 0

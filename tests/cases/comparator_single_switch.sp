@@ -3,7 +3,7 @@
 * The matrix that the T-switches replaced: each input reaches XA, XB, KA,
 * KB or VDD through one 40 um pfet_01v8_lvt, decoded from PH, OFS and SWAP.
 * CMP follows the sign of the + input against the - input, and D1, D2,
-* TAIL1 and NBIAS sit where the offset bench's copies of the first stage
+* TAIL1 and IBIAS sit where the offset bench's copies of the first stage
 * look for them.
 .subckt switch40 drain gate source bulk
 XMswitch drain gate source bulk sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
@@ -29,6 +29,5 @@ Bcmp cmp vss V = v(vdd, vss)*0.5*(1 + tanh(v(plus, minus)/1u))
 Vd1 d1 vss 1.0
 Vd2 d2 vss 1.0
 Vtail1 tail1 vss 0.5
-Vnbias nbias vss 0.67
-Rbias ibias vss 1meg
+Vibias ibias vss 0.67
 .ends

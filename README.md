@@ -37,7 +37,9 @@ On a fresh machine two commands are needed:
 `make` runs `signoff run` on `signoff/primitives.toml` and
 `signoff/injector.toml`. `make release` runs `signoff/injector_full.toml` with
 `--release`. `make check-layout` runs the guard-ring and centroid checks of
-`kusel/check.tcl` on the test cells and the comparator, and `make analysis`
+`kusel/check.tcl` on the test cells and the comparator, `make design-netlist`
+writes the comparator's schematic netlist with its drawn diffusions, dummies
+and expected wiring for design runs (`doc/comparator.rst`, Layout), and `make analysis`
 prints the injector's hand analysis (`doc/analysis.rst` explains it). `make loop-study` runs the
 behavioural loop over the candidates of the loop architecture, about 20 CPU
 minutes for each candidate's 48 cases (13 CPU minutes for each of the five
