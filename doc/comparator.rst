@@ -4,16 +4,23 @@ Comparator
 The comparator decides when the current in the sense switch that is on
 reverses. It compares the on-side crystal node with the Kelvin VDD of that
 side's sense switch, and drives ``CMP`` high when its ``+`` input is above its
-``-`` input. It is drawn from kusel's generators and signed off on Magic's
-extraction of its layout: drc, lvs and pex pass, and the offset rows, the
-headroom row, the leak and supply rows and the kick's ramp are met at every
-CI corner. The wiring slows the rest of the chain, and the drawn comparator
-misses the 10 mV step delay and the 14.318 MHz ramp at five of the eight
-corners and the 50 MHz ramp at all of them (Figures, Layout). Its gain chain
-is a large first pair, three resistively loaded stages, the last with a
-lead, and a push-pull output stage, behind an input matrix of T-switches
-that keeps the leak that it draws from the selected crystal node inside the
-0.1 mV row. Every row and loop case that it misses is in
+``-`` input. Its gain chain is a wide input pair at the area that the offset
+row needs, three further differential stages, all four loaded by poly
+resistors on tails mirrored from IBIAS, a time lead in the fourth stage, and
+a push-pull output stage, behind an input matrix of T-switches that keeps
+the leak that it draws from the selected crystal node inside the 0.1 mV row.
+
+The chain is designed on a design netlist that carries the layout's
+diffusions, dummies and expected wiring (Design netlist). On it the step
+delay is 2.18 ns or less, the kick and the 14.318 MHz ramp lie between
+0.03 ns and 0.27 ns, and the supply is 724 uA or less over the full grid; on
+the schematic the offset sigma is 1.67 mV or less and mean plus and minus
+three sigma lie within 5.46 mV at every point of the full grid. The 50 MHz
+ramp takes 0.87 ns to 1.23 ns against 0.75 ns and stays listed as out of
+reach (Chain). The chain is drawn in the floorplan of the previous chain,
+whose wiring is heavier than the design netlist allows, so after extraction
+the step misses 2.5 ns at two corners (Figures); the next layout is drawn
+for this chain by signal flow. Every row and loop case that it misses is in
 ``signoff/pending``.
 
 Pins
@@ -57,61 +64,66 @@ off switch from the selected input to it has the whole supply across it and
 draws its leak out of the selected node through the sense switch (Input
 matrix below).
 
-The first stage is an n-channel pair (W 64 um, L 2 um, 16 fingers, the size
-of the pair test cell) into two p-channel loads in triode (W 4.48 um,
-L 0.35 um, 4 fingers) with their gates at VSS. A load in triode with an overdrive of
-about 0.7 V is a resistor whose mismatch is its threshold mismatch divided by
-that overdrive, so it adds little offset, and the stage has no common-mode
-loop to slow it. The drains sit where the tail current times the loads'
-resistance puts them, and that is held by a replica: one load of 0.78 um
-carries the current of a tail of 4 um, and an amplifier
-compares its drain with a reference and sets the gate of every tail, so that
-each stage's drains sit at the reference. The reference is a third of the way
-from VDD to a replica of the pair's source, made by three equal p-channel
-diodes in series with their bodies tied to their sources, and puts the
-drains near VDD - 0.21 V at tt. The tail currents therefore follow the
-loads' resistance over the corners: 216 uA in the first stage at tt, 117 uA
-at sf_cold_low and 302 uA at ff_hot_high (operating points at the trip
-point, outside signoff with its corner decks and ngspice settings,
-2026-12-21, on the schematic before the layout changed the loads and the
-replica load and gave every device the kit's source and drain resistance;
-together those changes moved the supply current by at most 2.1 % over the
-CI corners).
+Every tail is mirrored from the IBIAS pin by a diode of 4 um by 0.5 um, so
+the stages' currents hold over the corners, and they run at a quarter of the
+current density of the previous chain's, which keeps them out of triode at
+1.1 V and the cold corners. A poly resistor's value moves with the res
+corner and about 0.05 % per kelvin, not with the transistors' overdrive, so
+each stage's drop and gain hold too. The res corner is part of every
+configuration's corners (ss with res high, ff with res low, and the two tt
+corners of ``signoff/injector.toml`` at each end).
 
-The second, third and fourth stages are smaller copies of the first, each
-with loads in triode scaled to its current. At the trip point at tt the
-first stage gains 2.5, the second and third 3.7 and 3.8, and the fourth
-1.26 at DC, because of its lead (AC runs outside signoff with its corner
-decks and ngspice settings, 2026-12-21). The fourth stage has a lead: its tail is split in two, one for each
-side, and its sources are joined by an n-channel device in triode (W 1 um,
-L 1 um, gate at VDD) with an n-channel capacitor of W 32 um, L 1 um from
-each source to VDD. Below the corner set by that resistor and capacitor the
-stage is degenerated and gains less; above it the capacitors bypass the
-resistor. On a ramp this acts as a zero that cancels part of the other
-stages' lag, so the stage's output crosses earlier than it would without it.
-It is not the loop study's designed-in lead (the hand analysis, Loop
-architecture), which moved the threshold: this one has no effect at DC, and
-so leaves the offset and the trip point where they are.
+The first stage is an n-channel pair of W 128 um and L 1 um (16 fingers of
+8 um each) on a tail of about 310 uA, into two res_high_po resistors of
+2.85 um by 13.1 um (about 1.63 kohm). The pair has the area of the previous
+64 um by 2 um pair, so its own mismatch is the same, but it runs nearer weak
+inversion and gains more for the same drop (3.2 at ff, 85 C, 1.1 V and 4.5
+at sf, -40 C, 1.1 V), which divides the later stages' offsets down further. The
+drop is 0.21 V to 0.27 V, which leaves the pair and its tail at least
+180 mV of headroom at every CI corner.
 
-The fifth stage drives ``CMP`` itself. Its n-channel pair (W 2 um) on a
-tail of 43 uA mirrored from IBIAS at every corner feeds two p-channel diodes
-(W 6 um); one is mirrored onto ``CMP`` and pulls it up, the other is mirrored
-into an n-channel diode whose mirror pulls ``CMP`` down. At full steer one
-mirror carries the whole tail and the other none, so ``CMP`` goes to the
-rail (with 10 mV at the input, within 0.7 mV of each rail at tt and within
-14 mV and 22 mV at ff_hot_high, in DC runs outside signoff), and no
-inverter waits near its threshold on a slow input. The
-mirrors are 1:1 and of equal size on both sides. A first version with 2 um
-diodes mirrored 1:2 put the comparator's offset without mismatch at 1.3 mV
-to 2.0 mV at tt, because its diodes needed so much gate voltage that the
-mirrors' drain voltages differed widely; with these sizes it is -0.33 mV to
-0.06 mV over the CI corners (Figures).
+The second, third and fourth stages are smaller copies: pairs of 25 um,
+12 um and 8 um at L 0.35 um on tails of about 95 uA, 56 uA and 2 x 19 uA,
+into res_high_po loads of 0.69 um by 8.84 um, 0.35 um by 5 um and 0.35 um by
+12 um. (The currents and gains of this section are from operating points
+and low-frequency AC runs of the schematic at the input's zero, made with
+``signoff sim`` on decks outside the repository, 2026-12-21.) The fourth
+stage has the lead: its tail is split in two, one for
+each side, its sources are joined by a res_high_po resistor of 0.35 um by
+21 um (about 21.9 kohm) and each source has an n-channel capacitor of W
+20 um, L 1 um to VDD. Below the corner that the resistor and capacitor set
+the stage is degenerated and gains less; above it the capacitors bypass the
+resistor. On a slow ramp this acts as a zero that advances the stage's
+output, so CMP crosses about a nanosecond earlier than the chain alone
+would. The degeneration (the resistor against the pair's transconductance,
+about four) makes the advance depend on the resistor and the capacitor
+rather than on the pair, and a poly resistor holds it over the corners
+better than the n-channel resistor of the previous chain, whose advance
+ranged from 0.67 ns to 1.32 ns on the 14.318 MHz ramp over the CI corners
+(Comparator chain, attempt 1).
+
+The fifth stage drives ``CMP`` itself. Its n-channel pair (W 6 um) on a
+tail of about 70 uA feeds two p-channel diodes (W 6 um); one is mirrored onto
+``CMP`` and pulls it up, the other is mirrored into an n-channel diode
+(W 4 um) whose mirror pulls ``CMP`` down. At full steer one mirror carries
+the whole tail and the other none, so ``CMP`` goes to the rail, and no
+inverter waits near its threshold on a slow input. At the trip point
+``CMP`` sits at half the supply while the diodes sit at their own gate
+voltages, and the drain voltages that differ make the pull-down path weaker
+at 1.1 V than at 1.3 V. The p-channel device that feeds the n-channel diode
+is 6.4 um wide against 6 um for the others, which centres that error over
+the supply range: at the trip point the back end's input sits between
+-1.4 mV and 15.3 mV over the full grid without the skew, which the chain
+ahead refers to -0.56 mV to 0.04 mV at the input (operating points, outside
+the repository's flow, 2026-12-21), and with it the systematic offset is
+-0.18 mV to 0.26 mV at the CI corners after extraction (Figures).
 
 The schematic is written by ``cells/comparator/schematic.tcl`` from the
 device table in ``cells/comparator/devices.tcl``, with a net label on every
-terminal. Run it with ``tclsh`` after changing the table, and commit the
-schematic and symbol with it.
-``tests/comparator.tcl`` checks that the committed views are its output.
+terminal; a resistor's row gives its two ends as drain and source and its
+body net as bulk. Run it with ``tclsh`` after changing the table, and commit
+the schematic and symbol with it. ``tests/comparator.tcl`` checks that the
+committed views are its output.
 
 Devices
 -------
@@ -130,24 +142,25 @@ Devices
    * - select buffers, four times
      - inverter pfet 4, nfet 2 / 0.35; driver pfet 16 / 0.35, 2 and nfet
        8 / 0.35; pull-up NAND pfet 4 twice, nfet 4 twice / 0.35
-   * - bias, replica and reference
-     - mirror nfet 2 / 1; amplifier nfet 8 / 1, 2 on an nfet 2 / 1 tail,
-       pfet mirror 8 / 0.35, 2; replica load pfet 0.78 / 0.35 on an nfet
-       4 / 1; reference source follower nfet 4 / 2 on an nfet 1.25 / 1, and
-       pfet 0.42 / 2 three times
+   * - bias
+     - diode nfet 4 / 0.5 on the IBIAS pin
    * - first stage
-     - tail nfet 46 / 1, 23; pair nfet 64 / 2, 16; loads pfet 4.48 / 0.35, 4
+     - tail nfet 128 / 0.5, 32; pair nfet 128 / 1, 16; loads res_high_po
+       2.85 / 13.1
    * - second stage
-     - tail nfet 20 / 1, 10; pair nfet 16 / 0.35, 4; loads pfet 2.1 / 0.35, 2
+     - tail nfet 40 / 0.5, 10; pair nfet 25 / 0.35, 4; loads res_high_po
+       0.69 / 8.84
    * - third stage
-     - tail nfet 10 / 1, 5; pair nfet 8 / 0.35, 2; loads pfet 1.05 / 0.35, 2
+     - tail nfet 24 / 0.5, 6; pair nfet 12 / 0.35, 2; loads res_high_po
+       0.35 / 5
    * - fourth stage and its lead
-     - tails nfet 3.5 / 1 twice; pair nfet 4 / 0.35, 2; loads pfet 0.74 / 0.35;
-       resistor nfet 1 / 1; capacitors nfet 32 / 1, 4 twice
+     - tails nfet 8 / 0.5, 2 twice; pair nfet 8 / 0.35, 2; loads
+       res_high_po 0.35 / 12; resistor res_high_po 0.35 / 21; capacitors
+       nfet 20 / 1, 4 twice
    * - push-pull output stage
-     - tail nfet 9 / 1, 3 from IBIAS; pair nfet 2 / 0.35, 2; diodes and
-       their mirrors pfet 6 / 0.35, 2 four times; n-channel diode and mirror
-       nfet 3 / 0.35, 2
+     - tail nfet 30 / 0.5, 8; pair nfet 6 / 0.35, 2; diodes and the pull-up
+       mirror pfet 6 / 0.35, 2 three times; mirror into the n-channel diode
+       pfet 6.4 / 0.35, 2; n-channel diode and mirror nfet 4 / 0.35, 2
 
 Benches
 -------
@@ -158,15 +171,14 @@ the two ends, 100 mV each way, must leave CMP on opposite sides of half the
 supply, or the bench prints no offset, and 16 halvings end within 3.1 uV.
 At that point it reports the least VDS minus VDSAT of the input pair and its
 tail (``headroom_mv``), the first-stage devices that must stay in
-saturation; the loads are in triode by design. The extracted comparator has
-one device for every finger under names of Magic's, so the bench reads
-copies: three kit devices of the pair's and the tail's sizes whose
-terminals follow the comparator's nets ``plus``, ``minus``, ``d1``, ``d2``,
-``tail1`` and ``nbias`` through voltage-controlled sources, which load
-nothing. On the schematic the copies read what the devices themselves read,
-to within 0.2 uV at tt, ss_cold_low and ff_hot_high with the schematic's
-earlier source and drain resistance and to seven digits at tt with the
-present one. The copies come after
+saturation. The extracted comparator has one device for every finger
+under names of Magic's, so the bench reads copies: three kit devices of the
+pair's and the tail's sizes whose terminals follow the comparator's nets
+``plus``, ``minus``, ``d1``, ``d2`` and ``tail1`` and the tails' gate, the
+IBIAS pin, through voltage-controlled sources, which load nothing. On the
+schematic the copies read what the devices themselves read, to the 0.01 mV
+printed at tt, ss_cold_low and ff_hot_high (a copy of the bench that prints
+both, 2026-12-21). The copies come after
 the comparator in the deck, because each draws its own mismatch and would
 otherwise shift the comparator's samples; under mismatch they may read a
 millivolt away from the devices, and no row samples the headroom.
@@ -199,7 +211,7 @@ The delay bench also prints the back end's own delay on the kick,
 (the fourth stage's outputs ``h1`` less ``h2``, which the layout labels),
 and on the kick's ramp it times CMP from that input's passing the same
 value, worse edge. No row holds it; it shows where the chain's time goes
-(Speed, Layout).
+(Design netlist, Layout).
 
 Both trip searches were DC sweeps until the layout. On the extracted
 comparator a sweep converged slowly in signoff's HSPICE compatibility mode
@@ -221,7 +233,7 @@ of 687.6 uA reads with the 10 uA of IBIAS added. It runs the offset bench on
 a stand-in with a planted trip point of each sign, which it must read within
 5 uV, and on one that never switches, which must give no figure. For the
 headroom the stand-in holds ``plus``, ``minus``, ``d1``, ``d2``, ``tail1``
-and ``nbias`` at planted voltages that put the least margin on each of the
+and the ``ibias`` pin at planted voltages that put the least margin on each of the
 three devices in turn, with 10 mV between them, and one case just past the
 50 mV row; a reference deck of bare kit devices at the same voltages gives
 each case's expected figure, which the bench must match within 0.01 mV. A
@@ -231,14 +243,160 @@ position in turn, one drawn into XA, and one of 103 nA that reads just past
 the row, each to be read within 0.5 uV. Its last case is the single-switch
 matrix (Input matrix).
 
+Design netlist
+--------------
+
+The chain is judged on a design netlist before it is drawn, because the
+drawn devices and their wiring slowed the previous chain by 0.6 ns to 1.6 ns
+after extraction. ``make design-netlist`` writes
+``build/netlist/comparator_design.spice``: the schematic netlist with each
+device's diffusion areas and perimeters as the rows of
+``cells/comparator/rows.tcl`` draw them, the 48 dummies as devices of their
+own, and the wiring that the layout may add as capacitors to ``vss``, 30 fF
+on ``d1`` and ``d2`` (inside the input pair) and 4 fF on each later net of
+the chain (``e1`` to ``h2``, ``pa``, ``pb``, ``nn`` and ``cmp``, set in
+``devices.tcl``). The resistors stay as the schematic has them, because
+their model carries their capacitance. ``cells/comparator/design.tcl`` reads
+the row tables, splits a diffusion between two gates in half and gives an
+end one whole to its gate, as Magic does, and stops on a finger or resistor
+body that matches no schematic device or two, and on a device whose fingers
+do not add up to its W and nf. ``tests/design_netlist.tcl`` checks it on rows
+worked by hand and against the extraction of the drawn comparator: the same
+fingers, dummies and resistors, and the same diffusion area on every net.
+
+Magic writes a device whose two diffusions are one net (a dummy, or Mcs4a
+and Mcs4b) with the whole of that net's diffusion of its type as its source
+area, and still gives every other device on the net its own share, so the
+extracted netlist carries those nets' diffusion twice (``tail1``, the other
+tails, ``s4a`` and ``s4b``), and it counts n-taps with n-diffusion. The test
+compares the whole-net figure where Magic writes one. The extra junction
+makes the extracted runs a little pessimistic; it has not been measured
+apart.
+
+``make design`` runs ``signoff sim signoff/design.toml delay --schematic`` on
+it at the eight CI corners, with the chain's targets as rows: step delay
+2.2 ns or less, kick and 14.318 MHz ramp from 0 to 4 ns and to 0.85 ns, and
+the 50 MHz ramp as low as it goes. Its delays, next to the plain
+schematic's (``signoff sim signoff/injector.toml delay --schematic``), both
+run on 2026-12-21:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step (ns)
+     - Kick (ns)
+     - 14.318 MHz ramp (ns)
+     - 50 MHz ramp (ns)
+     - Back end on the kick (ns)
+   * - tt
+     - 1.62 (1.48)
+     - 0.10 (0.03)
+     - 0.15 (0.06)
+     - 1.00 (0.83)
+     - 0.58 (0.41)
+   * - ss_cold_low
+     - 1.87 (1.69)
+     - 0.06 (0.01)
+     - 0.16 (0.10)
+     - 1.23 (1.06)
+     - 0.59 (0.41)
+   * - ss_hot_low
+     - 2.18 (2.02)
+     - 0.20 (0.13)
+     - 0.25 (0.18)
+     - 1.23 (1.05)
+     - 0.66 (0.47)
+   * - ff_hot_high
+     - 1.49 (1.34)
+     - 0.23 (0.12)
+     - 0.26 (0.15)
+     - 0.87 (0.70)
+     - 0.56 (0.40)
+   * - sf_cold_low
+     - 1.73 (1.61)
+     - 0.21 (0.13)
+     - 0.27 (0.17)
+     - 1.07 (0.92)
+     - 0.53 (0.37)
+   * - fs_cold_low
+     - 1.58 (1.40)
+     - 0.03 (-0.01)
+     - 0.11 (0.06)
+     - 1.04 (0.89)
+     - 0.57 (0.41)
+   * - tt_cold_res_low
+     - 1.47 (1.36)
+     - 0.23 (0.14)
+     - 0.26 (0.17)
+     - 0.89 (0.75)
+     - 0.54 (0.38)
+   * - tt_hot_res_high
+     - 2.14 (1.98)
+     - 0.11 (0.05)
+     - 0.17 (0.10)
+     - 1.20 (1.02)
+     - 0.62 (0.44)
+
+The first figure of each cell is the design netlist's and the one in
+parentheses the plain schematic's. Every target is met on the design
+netlist; the step has 0.02 ns to spare at ss_hot_low. On the plain
+schematic the kick runs 0.01 ns ahead of its input at fs_cold_low, which the
+drawn devices take back. The supply is 699.0 uA at ff_hot_high on both, and
+724.4 uA at fs, 85 C, 1.3 V over the full grid, both netlists alike (an
+operating point as the delay bench's, on the grid's 28 points).
+
+The chain is most sensitive to ``cmp`` and to the fourth stage's outputs.
+With 10 fF more on one net, or on each of a pair, the delays move as
+follows (design netlist, ``signoff sim`` at ss_hot_low and tt,
+2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net with 10 fF more
+     - Step at ss_hot_low / tt (ns)
+     - Kick at ss_hot_low / tt (ns)
+   * - ``d1`` and ``d2``
+     - +0.030 / +0.030
+     - +0.018 / +0.016
+   * - ``e1`` and ``e2``
+     - +0.056 / +0.051
+     - +0.051 / +0.044
+   * - ``f1`` and ``f2``
+     - +0.046 / +0.046
+     - +0.064 / +0.057
+   * - ``h1`` and ``h2``
+     - +0.088 / +0.079
+     - +0.144 / +0.127
+   * - ``s4a`` and ``s4b``
+     - -0.004 / -0.005
+     - -0.092 / -0.083
+   * - ``pa`` and ``pb``
+     - +0.055 / +0.051
+     - +0.046 / +0.042
+   * - ``nn``
+     - +0.037 / +0.030
+     - +0.012 / +0.011
+   * - ``cmp``
+     - +0.102 / +0.092
+     - +0.422 / +0.378
+
+``cmp`` costs about 10 ps a femtofarad on the step and 40 ps on the kick,
+because on a slow ramp the push-pull stage charges it with the small
+difference current of its pair; ``h1`` and ``h2`` come next. ``d1`` and
+``d2`` cost about 3 ps a femtofarad each. Capacitance on the lead's sources
+adds to the lead.
+
 Figures
 -------
 
 The figures below are the drawn comparator's, from one run of ``signoff run
-signoff/injector.toml`` (2026-12-21), which simulates the offset and delay
-benches on Magic's extraction of the layout at every CI corner and the
-offset bench at 30 mismatch samples at tt. Offsets are the plain runs. The
-back end's delay on the kick is printed without a row.
+signoff/injector.toml --only drc,lvs,pex,spec`` (2026-12-21), which
+simulates the offset and delay benches on Magic's extraction of the layout
+(capacitance only) at every CI corner, and the offset bench at 30 mismatch
+samples at tt and at sf_cold_low. Offsets are the plain runs. The back end's
+delay on the kick is printed without a row.
 
 .. list-table::
    :header-rows: 1
@@ -254,187 +412,276 @@ back end's delay on the kick is printed without a row.
      - Supply (uA)
      - Leak (mV)
    * - tt
-     - -0.17
-     - 332.0
-     - 2.30
-     - 0.88
-     - 1.02
-     - 0.87
-     - 1.58
-     - 518.3
+     - -0.01
+     - 277.6
+     - 2.03
+     - 0.40
+     - 0.86
+     - 0.43
+     - 1.41
+     - 654.0
      - 0.000
    * - ss_cold_low
-     - -0.18
-     - 298.3
-     - 3.41
-     - 1.92
-     - 1.07
-     - 1.82
-     - 2.53
-     - 331.1
+     - -0.12
+     - 325.8
+     - 2.35
+     - 0.42
+     - 0.90
+     - 0.45
+     - 1.66
+     - 600.0
      - 0.000
    * - ss_hot_low
-     - -0.39
-     - 278.1
-     - 3.23
-     - 1.10
-     - 1.23
-     - 1.14
-     - 2.20
-     - 363.6
+     - -0.12
+     - 203.2
+     - 2.67
+     - 0.54
+     - 0.98
+     - 0.55
+     - 1.70
+     - 630.4
      - 0.000
    * - ff_hot_high
-     - 0.06
-     - 248.7
-     - 1.89
-     - 0.49
-     - 0.99
-     - 0.50
-     - 1.21
-     - 725.7
+     - 0.26
+     - 246.8
+     - 1.86
+     - 0.51
+     - 0.83
+     - 0.55
+     - 1.26
+     - 709.9
      - 0.008
    * - sf_cold_low
-     - -0.10
-     - 352.1
-     - 3.79
-     - 1.99
-     - 0.94
-     - 1.97
-     - 2.68
-     - 322.1
+     - -0.08
+     - 306.5
+     - 2.09
+     - 0.51
+     - 0.78
+     - 0.56
+     - 1.46
+     - 624.1
      - 0.000
    * - fs_cold_low
-     - -0.28
-     - 233.9
-     - 2.30
-     - 1.32
-     - 1.06
-     - 1.23
-     - 1.69
-     - 500.3
+     - -0.18
+     - 334.1
+     - 2.03
+     - 0.34
+     - 0.87
+     - 0.39
+     - 1.44
+     - 607.4
      - 0.000
    * - tt_cold_res_low
-     - -0.18
-     - 287.2
-     - 2.65
-     - 1.43
-     - 0.98
-     - 1.35
-     - 1.96
-     - 423.0
+     - -0.19
+     - 361.0
+     - 1.82
+     - 0.53
+     - 0.82
+     - 0.55
+     - 1.27
+     - 619.8
      - 0.000
    * - tt_hot_res_high
-     - -0.36
-     - 266.0
-     - 2.72
-     - 0.82
-     - 1.11
-     - 0.87
-     - 1.82
-     - 441.6
+     - -0.07
+     - 180.7
+     - 2.61
+     - 0.42
+     - 0.91
+     - 0.46
+     - 1.67
+     - 644.0
      - 0.000
    * - limit
      - see below
      - 50 or more
      - 2.5
-     - 5
+     - 0 to 5
      - none
-     - 1
-     - 0.75
+     - 0 to 1
+     - 0 to 0.75
      - 742
      - 0.1
 
-Over the 30 mismatch samples at tt the offset has a sigma of 1.74 mV against
-2 mV for offset_sigma, and mean plus and minus three sigma reach -4.76 mV and
-5.70 mV against 6 mV. The headroom, leak, supply and kick rows are met at
-every CI corner. The step delay misses 2.5 ns at five corners (3.79 ns at
-sf_cold_low), the 14.318 MHz ramp misses 1 ns at five (1.97 ns at
-sf_cold_low), and the 50 MHz ramp misses 0.75 ns at all eight (2.68 ns at
-sf_cold_low). Layout below gives the reasons and the attempts; the three
-rows are in ``signoff/pending``. The full grid (``make release``) has not
-been run on the drawn comparator.
+Over 30 mismatch samples the offset has a sigma of 0.98 mV at tt and
+0.87 mV at sf_cold_low against 2 mV, and mean plus and minus three sigma lie
+within -2.90 mV and 2.97 mV at tt and -2.66 mV and 2.58 mV at sf_cold_low
+against 6 mV. They are lower than the schematic's at the same corners
+(1.31 mV at tt, -40 C, 1.1 V, for example), because the extracted netlist
+has one device for every finger and so draws other samples. The headroom,
+leak, supply, kick and 14.318 MHz ramp rows are met at every CI corner; the
+14.318 MHz ramp, which missed at five corners before, is met with 0.44 ns
+to spare. The step misses 2.5 ns at ss_hot_low (2.67 ns) and
+tt_hot_res_high (2.61 ns), the corners where the resistors run highest, and
+the 50 MHz ramp misses 0.75 ns everywhere; both rows are in
+``signoff/pending``. The extracted delays run 0.2 ns to 0.5 ns behind the
+design netlist's, because this layout carries more wiring than the design
+netlist allows (Layout).
 
-The schematic, simulated with ``signoff sim ... --schematic`` at the same
-corners on the same day, gives the same operating points within 2 % and
-0.04 mV, because the extraction adds capacitance only: offsets of -0.39 mV
-to 0.06 mV, headroom of at least 233.1 mV, supply of 315.4 uA to 718.4 uA and
-``leak_mv`` of at most 0.0077 mV (ff_hot_high). Its 30 mismatch samples at
-tt have a sigma of 1.71 mV; they are not the same draws, because the
-extracted netlist has one device for every finger. Its delays are the
-following.
+Offset
+------
+
+On the schematic the offset holds at every point of the full grid with
+margin: 30 samples at each of the 20 points (``signoff sim
+signoff/injector_full.toml offset --samples 30 --schematic``, 2026-12-21)
+give a sigma of 1.01 mV (ss, -40 C, 1.3 V) to 1.67 mV (ff, 85 C, 1.1 V)
+against 2 mV, and mean plus and minus three sigma within -5.46 mV and
+4.64 mV against 6 mV. The previous chain reached 2.07 mV and 6.57 mV. The
+sigma at each point:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Step delay (ns)
-     - Kick ramp (ns)
-     - Back end on the kick (ns)
-     - 14.318 MHz ramp (ns)
-     - 50 MHz ramp (ns)
+   * - Process
+     - -40 C, 1.1 V
+     - -40 C, 1.3 V
+     - 85 C, 1.1 V
+     - 85 C, 1.3 V
    * - tt
-     - 1.54
-     - 0.16
-     - 0.49
-     - 0.19
-     - 0.86
-   * - ss_cold_low
-     - 2.13
-     - 0.78
-     - 0.50
-     - 0.81
-     - 1.49
-   * - ss_hot_low
-     - 2.11
-     - 0.20
-     - 0.59
-     - 0.25
-     - 1.28
-   * - ff_hot_high
-     - 1.30
-     - -0.08
-     - 0.49
-     - -0.06
-     - 0.61
-   * - sf_cold_low
-     - 2.16
-     - 0.71
-     - 0.44
-     - 0.77
-     - 1.48
-   * - fs_cold_low
-     - 1.54
-     - 0.55
-     - 0.50
-     - 0.56
-     - 1.01
-   * - tt_cold_res_low
-     - 1.72
-     - 0.56
-     - 0.47
-     - 0.58
      - 1.15
-   * - tt_hot_res_high
-     - 1.83
-     - 0.09
-     - 0.54
-     - 0.13
-     - 1.05
+     - 1.10
+     - 1.38
+     - 1.33
+   * - ss
+     - 1.04
+     - 1.01
+     - 1.23
+     - 1.19
+   * - ff
+     - 1.32
+     - 1.25
+     - 1.67
+     - 1.58
+   * - sf
+     - 1.15
+     - 1.10
+     - 1.39
+     - 1.33
+   * - fs
+     - 1.14
+     - 1.10
+     - 1.47
+     - 1.39
 
-The layout thus leaves the offset and the leak where the schematic puts
-them and adds 0.6 ns to 1.6 ns to the step delay, of which the back end
-accounts for 0.50 ns to 0.64 ns on the kick. On the schematic the kick and the 14.318 MHz ramp run ahead of
-their input at ff_hot_high, where the fourth stage's lead outweighs the
-chain's lag; the extracted comparator is late by about 0.5 ns there.
+The offset is now largest where it is hot and the resistors run low (ff,
+85 C), because there the stages gain least: the first stage 3.2 against 4.5
+at sf, -40 C, 1.1 V. The shift of each device or resistor by one sigma of
+its mismatch, each in turn, with the trip point found again (operating
+points of the offset bench's search, ``signoff sim`` on a deck outside the
+repository, 2026-12-21), shows what makes it up at ff, 85 C, 1.1 V, summed
+in squares per pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - One sigma, referred to the input (mV)
+   * - second-stage pair
+     - 0.81
+   * - input pair
+     - 0.71
+   * - push-pull stage, its pair and mirrors
+     - 0.48
+   * - third-stage pair
+     - 0.37
+   * - first-stage resistors
+     - 0.30
+   * - second-stage resistors
+     - 0.20
+   * - fourth-stage pair
+     - 0.19
+   * - fourth- and third-stage resistors
+     - 0.15 and 0.11
+   * - all, summed in squares
+     - 1.31
+
+The 30 samples give 1.67 mV there, 1.28 times the sum, because these fixed
+samples happen to draw the larger devices' shifts wide; at ff, -40 C, sf,
+85 C and sf, -40 C, all at 1.1 V, the ratio is 1.25, 1.23 and 1.18. The systematic part is -0.06 mV there and
+-0.12 mV to 0.01 mV at the other three corners of the same kind of run.
+
+Chain
+-----
+
+The previous chain loaded each stage with p-channel devices in triode and
+set every tail from a replica, so that each stage's drop held at a
+reference. Its currents then followed the loads' resistance: 322 uA to
+331 uA at the cold corners, where its delays were longest, against 725.7 uA
+at ff_hot_high, where the supply row binds. A triode load's mismatch is its
+threshold mismatch over its overdrive, which fell from about 0.65 V at tt to
+0.37 V at sf, -40 C, 1.1 V, so its offset grew at the sf corners (sigma
+2.07 mV there). Its step delay was 2.16 ns at sf_cold_low on the schematic
+and 3.79 ns after extraction.
+
+Resistor loads on tails from IBIAS answer both. The current holds over the
+corners (600 uA to 710 uA at the CI corners, 724 uA at most over the full
+grid), so the cold corners get about twice the previous chain's, and a poly
+resistor matches to 2.06 % over the square root of its area in um^2 at every
+corner. The resistor's value moves with the res corner (plus and minus about
+14 %) and by 0.05 % per kelvin, so the slowest corners are now ss_hot_low and
+tt_hot_res_high, where the resistors are highest and the transistors hot.
+The attempts that led to this chain are recorded in ``doc/attempts``
+(Comparator chain, attempts 1 to 6); each was run on a draft of the design
+netlist with ``signoff sim`` at the CI corners.
+
+1. Resistor loads behind the previous pair, with the previous lead (an
+   n-channel resistor): the step held 2.04 ns, but the lead's advance
+   followed that resistor over the corners.
+2. A poly resistor in the lead: the kick and the 14.318 MHz ramp spread
+   less; the fourth stage's split tails sat in triode at the cold and slow
+   corners and still moved the advance.
+3. A wider fourth-stage pair and less drop in the third stage lifted those
+   tails; the offset then missed at the hot ff corner (2.37 mV), where the
+   push-pull stage's own offset came through a chain that gains only about
+   13 at DC there.
+4. Tails at a quarter of the current density, a fifth stage and wider
+   push-pull mirrors: the density bought up to 0.08 ns at ss_hot_low; the
+   other two cost the step or the supply.
+5. The input pair at the same area with a shorter gate (128 um by 1 um):
+   the later stages' offsets are divided more, and the drop that it
+   allowed to fall paid for its wider drains.
+6. This chain: the push-pull stage's mirror skewed to centre its
+   systematic offset, and the second, third and lead sized against the
+   step and the offset at their limits.
+
+The step and the offset now limit each other at ss_hot_low and at ff,
+85 C, 1.1 V. On the design netlist a third-stage pair of 12 um against 8 um
+took 3.5 % off the offset's sum of squares there (the sensitivity of
+Offset) for 0.04 ns more step at ss_hot_low, first-stage resistors 3 %
+longer with the lead's resistor 0.5 um longer took 0.8 % for 0.04 ns, and
+push-pull n-channel mirrors of 5 um against 4 um added 0.6 %; the supply
+row leaves 18 uA.
+
+**The 50 MHz ramp** takes 0.87 ns (ff_hot_high) to 1.23 ns (ss_cold_low) on
+the design netlist against 0.75 ns, and 1.26 ns to 1.70 ns after
+extraction. On its rising ramp at ss_cold_low the input matrix takes
+0.29 ns, the first stage 0.38 ns, the second and third 0.41 ns, the lead
+returns 0.24 ns and the push-pull stage takes 0.33 ns (each stage's
+differential output crossing its value at the trip point, a transient of
+the delay bench's deck on the design netlist, 2026-12-21). On this ramp the
+stages leave their linear range within a few hundred picoseconds of the
+crossing, so the lead returns less than the 1 ns to 1.3 ns that it returns
+on the slow ramps (chain attempts 2 and 3). The matrix and the first stage
+alone take 0.67 ns of the 0.75 ns. The matrix is the T-switches' resistance
+into the input pair's gates, whose area the offset row sets, and a faster
+matrix puts more capacitance on the crystal node, which the loop does not
+tolerate (Input matrix). The first stage's share is its resistors' value
+times the capacitance on ``d1`` and ``d2``, which the next stage's pair and
+the wiring set; halving it at the same gain needs twice its current, about
+310 uA more against the 18 uA that the supply row leaves, and the later
+stages and the push-pull stage would still need to take less than 0.1 ns
+together with the lead. The row stays listed as out of reach with this
+figure, and its ``out_of_reach`` record holds this chain's attempts beside
+the previous chain's.
 
 Layout
 ------
 
 ``cells/comparator/layout.tcl`` draws the comparator from kusel's
-generators, with the rows listed in ``cells/comparator/rows.tcl``. The block is a stack of bands, each a line of groups in tap
-rings of their own: p+ rings around n-channel groups and n+ rings around
-p-channel groups, the reference's second and third diodes in wells tied to
-``vref`` and ``vmid``. From the bottom up the bands are:
+generators, with its rows listed in ``cells/comparator/rows.tcl``, which
+the design netlist reads as well. This chain is drawn in the previous
+chain's floorplan, a stack of bands, each a line of groups in tap rings of
+their own: p+ rings around n-channel groups and the resistors, n+ rings
+around p-channel groups. From the bottom up the bands are:
 
 .. list-table::
    :header-rows: 1
@@ -443,18 +690,15 @@ p-channel groups, the reference's second and third diodes in wells tied to
      - Groups
    * - tails
      - the first stage's tail under the input pair; the other stages' tails,
-       the lead's resistor and capacitors and the back end's tail
+       the lead's resistor and capacitors, the push-pull stage's tail and
+       the bias diode
    * - stages
-     - the input pair (``kusel::diff_pair``, ABBA over BAAB, dummies at the row
-       ends); the n-channel devices of stages two to five in stage order
+     - the input pair (``kusel::diff_pair``, ABBA over BAAB, fingers of 8 um,
+       dummies at the row ends); the n-channel devices of stages two to five
+       in stage order
    * - loads
-     - the first stage's loads as one ABBA row of 2-finger units with
-       dummies, in their own ring above the pair's drain columns; each later
-       stage's loads and the push-pull stage's p-channel rows in a ring above
-       that stage
-   * - bias
-     - replica, amplifier and bias mirror; the amplifier's p-channel mirror,
-       the replica load and the reference
+     - each stage's two load resistors in a p+ ring above that stage's
+       devices, and the push-pull stage's p-channel rows in n+ rings
    * - logic
      - the n-channel devices of the control inverters, decoders and select
        buffers, then their p-channel devices in a band of their own
@@ -462,336 +706,68 @@ p-channel groups, the reference's second and third diodes in wells tied to
      - the T-switches, their pull-ups, the Kelvin and the OFS switches
 
 Every terminal leaves its device on a via 1 in the middle of its diffusion
-strap, or beyond the end of its gate bar, and is taken to a routing channel
-above its band: straight up on metal 2 to a metal 3 track. The loads band
-sends its terminals down instead, on metal 4 through a via stack, into the
-channel that it shares with the stages band, so that every stage net stays in
-one channel and no metal 2 drop can meet one coming the other way. Nets share
-tracks where their spans do not meet (left-edge assignment). A net that
-reaches more than one channel, every port and the nets ``h1``, ``h2``,
-``d1`` and ``d2`` get a metal 4 spine placed halfway between their
-outermost stubs and moved out in 0.4 um steps until it clears every other spine and metal 4 drop
-in the channels that it spans. Ports are labelled on their spines; ``h1`` and
-``h2``, which the delay bench reads, and ``d1`` and ``d2``, which the
-centroid check reads, are labelled there as well. ``kusel::device``,
-``kusel::pair_device``, ``kusel::group``, ``kusel::band``,
+strap, at a resistor's contact head, or beyond the end of its gate bar, and
+is taken to a routing channel above its band: straight up on metal 2 to a
+metal 3 track. The loads band sends its terminals down instead, on metal 4
+through a via stack, into the channel that it shares with the stages band,
+so that every stage net stays in one channel and no metal 2 drop can meet
+one coming the other way. Nets share tracks where their spans do not meet
+(left-edge assignment). A net that reaches more than one channel, every
+port and the nets ``h1``, ``h2``, ``d1`` and ``d2`` get a metal 4 spine
+placed halfway between their outermost stubs and moved out in 0.4 um steps
+until it clears every other spine and metal 4 drop in the channels that it
+spans. Ports are labelled on their spines; ``h1`` and ``h2``, which the
+delay bench reads, and ``d1`` and ``d2``, which the centroid check reads,
+are labelled there as well. ``kusel::device``, ``kusel::pair_device``,
+``kusel::res_device``, ``kusel::group``, ``kusel::band``,
 ``kusel::channel``, ``kusel::route::place_spines`` and ``kusel::spines`` in
 ``kusel/route.tcl`` do this, and ``tests/parameters.tcl`` checks their
 refusals of bad parameters, drops that come too close on either metal, and
 both directions of stub.
 
-The later stages, the loads and the push-pull rows are drawn with sources on
-both outer diffusions, so that a dummy sits on a supply or a tail, never on a
-stage output; their schematic devices have two fingers for that. The first
-stage's loads are 4 fingers of 1.12 um (4.48 um, against 4.83 um before),
-which keeps the offset's 3-sigma row with 0.3 mV to spare: at 4.84 um the
-extracted comparator's samples reached 6.01 mV. The switches and the logic
-have no dummies, because they match nothing and each dummy is a device in
-every extracted run. The replica load is 0.78 um (0.84 um before): the kit
-gives a device with no ``nrd`` and ``nrs`` 0.14/W squares of source and drain
-resistance, which Magic's netlist leaves at that, against the 0.29/W that the
-schematic had, and the lower resistance raised the supply at ff_hot_high to
-765.6 uA. The schematic now uses the kit's 0.14/W as well, so that it
-predicts the extraction.
+``kusel::poly_resistor`` in ``kusel/res.tcl`` draws a straight res_high_po
+body of one of the kit's widths (0.35, 0.69, 1.41, 2.85 or 5.73 um) with a
+contacted head at each end. Magic extracts the body's length plus 0.16 um,
+so the body is drawn 0.16 um shorter than the L that the schematic gives,
+and the shortest L is 0.51 um, because a shorter body would be narrower
+than the 0.35 um that the kit's rules allow. A group that holds a resistor
+keeps it 0.785 um from n+ diffusion and 0.66 um from other poly, the
+spacings that Magic's full DRC asks of it; ``tests/parameters.tcl`` refuses
+every other width, a length under 0.51 um or off the grid, and an entry
+without both ends' nets. In a Magic session that has written GDS or run a
+full DRC check before extracting, Magic leaves every res_high_po out of the
+netlist; the project's scripts extract first, and signoff's extraction of
+the GDS holds all nine resistors.
 
-``make check-layout`` runs the guard-ring check on the comparator (204
-n-channel devices in p+ rings and 213 p-channel devices in n+ rings) and the
-centroid check on ``d1`` and ``d2``, whose devices' gate-area centroids agree
-to 0.0000 um; the rows that hold the pair and its loads end in dummies. The
-centroid check now asks that of the rows that hold a device on either net
-only, and ``tests/layout_checks.tcl`` has a case with a bare row of another
-net that must pass and one with an open dummy beside it that must fail.
+The later stages and the push-pull rows are drawn with sources on both
+outer diffusions, so that a dummy sits on a supply or a tail, never on a
+stage output; their schematic devices have two fingers for that. The
+switches and the logic have no dummies, because they match nothing and each
+dummy is a device in every extracted run.
 
-Signoff extracts the comparator with capacitance only (``parasitics =
-"c"``). With resistance as well Magic split its nets into 26,684 resistors,
-and one delay run at tt had not ended after 7 minutes, against 2 minutes 13 s
-with capacitance only (2026-12-21); eight corners and 30 offset samples would
-not fit CI. A stage net runs some tens of micrometres of metal 3 and
-metal 4 against loads of kilohms, so the resistance left out should be small
-next to the devices', but it has not been measured. The block is 15,247 um^2. The extracted netlist holds
-417 devices (80 of them shorted dummies) and 613 capacitors; the stage nets
-carry 10 fF to 17 fF of wiring each, ``cmp`` 7.5 fF, and ``d1`` 46 fF and
-``d2`` 39 fF, more than half of it to ``tail1`` and to each other, whose
-rails run beside theirs in the pair.
+drc, lvs and pex pass in signoff. The block is 17,812 um^2 (15,247 um^2
+before). The extracted netlist holds 376 devices (48 of them shorted
+dummies, 9 resistors) and 547 capacitors, 1943 fF of wiring in all. In this
+floorplan the chain's nets carry more than the design netlist allows:
+52.1 fF on ``d1`` and 44.8 fF on ``d2`` against 30 fF, 21.5 fF to 22.5 fF on
+``e1`` and ``e2``, 13.3 fF to 16.5 fF on ``f1`` to ``h2``, 12.5 fF to
+15.8 fF on ``pa``, ``pb`` and ``nn``, and 8.9 fF on ``cmp`` against 4 fF.
+With the sensitivities of Design netlist the excess comes to about
+0.45 ns of step at ss_hot_low, against the 0.49 ns by which the extracted
+step trails the design netlist's there. The next layout draws the chain by signal flow to the design
+netlist's allowances.
 
-That wiring is what slows the comparator. A stage's delay is its load
-resistance times the capacitance at its output, which the wiring roughly
-doubles on stages three and four and on the back end; at sf_cold_low the
-chain's crossing on the 14.318 MHz ramp moved from 0.63 ns to 1.62 ns and the
-back end's from 0.28 ns to 0.66 ns after it (probe runs outside signoff with
-signoff's model header and settings, on the layout of attempt 2 at its first
-sizes). Removing the wiring on ``cmp`` alone in a copy of the netlist took
-the 14.318 MHz ramp at tt from 0.97 ns to 0.51 ns. More current would buy
-speed back, but the supply row has 16 uA to spare at ff_hot_high; wider
-first-stage loads would, but the offset row has 0.3 mV. Three layouts were
-drawn, each recorded in ``doc/attempts`` (Comparator layout, attempts 1 to
-3): spines to the right of the block (7.59 ns step delay at tt), spines at
-the stubs with the loads above their stages (this layout), and each stage's
-loads in a ring beside it in one band (3.74 ns at sf_cold_low against
-3.51 ns for this layout at the same sizes). ``delay_ramp14`` and
-``delay_ramp50`` carry those records as their ``out_of_reach`` lists; the
-step row's limit is in the locked specification, which has no such list,
-so its pending row names them.
+``make check-layout`` runs the guard-ring check on the comparator (198
+n-channel devices in p+ rings and 169 p-channel devices in n+ rings) and the
+centroid check on ``d1`` and ``d2``, whose devices' gate-area centroids
+agree to 0.0000 um; the rows that hold the pair end in dummies. Both checks
+read Magic's extraction, and now take a poly resistor's line there as a
+device that neither counts (``tests/layout_checks.tcl``).
 
-``make design-netlist`` writes ``build/netlist/comparator_design.spice`` for
-design runs, not for signoff: the schematic netlist with each device's
-diffusion areas and perimeters as the rows draw them, the 80 dummies as
-devices of their own, and the wiring expected of the layout as capacitors to
-``vss``, 30 fF on ``d1`` and ``d2`` and 4 fF on each later net of the chain
-(set in ``devices.tcl``). ``cells/comparator/design.tcl`` reads the row
-tables, splits a diffusion between two gates in half and gives an end one
-whole to its gate, as Magic does, and stops on a finger that matches no
-schematic device or two, and on a device whose fingers do not add up to its
-W and nf. ``tests/design_netlist.tcl`` checks it on rows worked by hand and
-against the extraction, net by net. Magic writes a device whose two
-diffusions are one net (a dummy, or Mcs4a and Mcs4b) with the whole of that
-net's diffusion of its type as its source area, and leaves every other
-device on the net its own share, so the extracted netlist carries those nets'
-diffusion twice: ``tail1`` 62.06 um^2 against 33.06 um^2 drawn, ``vdd``
-499.87 um^2 against 119.15 um^2. Taking the whole-net figure where Magic
-writes one, every net but ``vdd`` agrees to 0.00001 um^2. On ``vdd`` the
-n-type figure, 272.485 um^2 on the replica's right dummy, holds the n-taps,
-which the tech file counts with n-diffusion, against 2.32 um^2 of n-channel
-diffusion drawn; the test's row for it is on the pending list.
-
-The planted half-width device also halves Mina in the layout script, where
-the pair is then drawn as two plain rows of 16 fingers, 2 um for Mina and
-4 um for Minb. In the signoff run above the mean plus and minus three sigma
-reached 66.6 mV and 80.3 mV, far past offset_3sigma, so the fault is caught
-on the drawn comparator.
-
-Speed
------
-
-This section's figures were taken on the schematic before the layout, with
-first-stage loads of 4.83 um, a replica load of 0.84 um and source and drain
-resistance of 0.29/W squares; Figures and Layout give the drawn comparator's.
-
-The comparator speed issue asked for a chain behind the large first pair
-that holds every ramp row at every CI corner: a back end that reaches the
-rails without an inverter at its threshold, tails whose current does not
-fall at the cold corners, a time lead after the first stage, and settings
-that follow the loop's phase where they help. This schematic has the back
-end and a resized lead; its gain stages keep the replica bias, and it has no
-phase-following setting. The 50 MHz ramp stays out of reach at the slow and
-cold corners, and this section gives the analysis and the attempts.
-
-Where the time goes on the 50 MHz ramp, from the input's crossing of the
-trip point to each stage's differential output crossing zero and to CMP at
-half the supply, on the rising ramp (transients of the delay bench's deck
-outside signoff, with its corner decks and ngspice settings, 2026-12-21; a
-stage's zero crossing differs from its value at the trip point by the
-offsets after it, so the shares are approximate, and the falling ramp,
-which signoff's worst-edge figure takes at most corners, is slower):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Schematic, corner
-     - Matrix (ns)
-     - Stage 1
-     - Stage 2
-     - Stage 3
-     - Stage 4 with its lead
-     - Back end
-     - CMP (ns)
-   * - previous, tt
-     - 0.21
-     - 0.52
-     - 0.22
-     - 0.16
-     - -0.47
-     - 0.49
-     - 1.12
-   * - previous, sf_cold_low
-     - 0.28
-     - 0.70
-     - 0.32
-     - 0.30
-     - -0.09
-     - 0.67
-     - 2.17
-   * - this, tt
-     - 0.24
-     - 0.37
-     - 0.18
-     - 0.15
-     - -0.39
-     - 0.36
-     - 0.90
-   * - this, ff_hot_high
-     - 0.20
-     - 0.33
-     - 0.15
-     - 0.11
-     - -0.49
-     - 0.40
-     - 0.70
-   * - this, ss_cold_low
-     - 0.30
-     - 0.46
-     - 0.25
-     - 0.25
-     - -0.07
-     - 0.33
-     - 1.53
-   * - this, sf_cold_low
-     - 0.32
-     - 0.49
-     - 0.26
-     - 0.28
-     - 0.00
-     - 0.33
-     - 1.67
-
-**Back end.** The previous back end, a pair into a mirror and two
-inverters, took 1.82 ns (ff_hot_high) to 3.21 ns (ss_hot_low) on the kick's
-ramp, from its input passing its own trip value to CMP, because the mirror
-node and the inverters ran on 17 uA to 45 uA near their thresholds. The
-push-pull stage (Topology) on a tail of 43 uA from IBIAS at every corner
-takes 0.49 ns to 0.68 ns (``delay_back_kick_ns``, Figures). It brought the
-kick and the 14.318 MHz ramp inside their rows at every corner; the step
-needed the second stage's narrower pair and the first stage's wider loads
-as well (below). On attempt 3's chain a back-end tail of 34 uA or 36 uA
-saved 20 uA or 15 uA at fs, 85 C, 1.3 V but put the step at sf_cold_low at
-2.54 ns or 2.52 ns.
-
-**Bias.** A stage with loads in triode delays a ramp by about its loads'
-resistance times its output node's capacitance; its tail current sets only
-the loads' drop and, with the pair's transconductance, its gain. The replica
-holds the drop, so the gain holds over the corners, and the current is the
-drop over the loads' resistance: 117 uA in the first stage at sf_cold_low,
-216 uA at tt and 302 uA at ff_hot_high. Tails that hold their current at the
-cold corners do not speed such a stage up unless its loads also get wider,
-which raises the current at 1.3 V in proportion, where the supply row binds
-(735.6 uA at fs, 85 C, 1.3 V on the full grid against 742 uA). Two attempts
-with fixed tails confirmed this (the first two below): with the loads kept,
-the drop and the gain rose at the cold corners and the delays with them;
-with the loads' gates regulated instead, the loads left their linear region
-and every corner became as slow as the cold ones. The replica's amplifier
-lets the drop run 45 mV over its reference at ff_hot_high and 10 mV under it
-at sf_cold_low. Mirrors of L 1 um cut the first error to 11 mV, but at
-sf_cold_low the amplifier's pair then had 30 mV across it and the first
-tail fell from 117 uA to 105 uA, and mirrors of 4 um by 1 um left every
-tail off there; the amplifier stays as it was. Only the back end's tail is
-mirrored from IBIAS, because its speed is its current over its node
-capacitance.
-
-**Lead.** With the push-pull stage and the fourth stage's capacitors at
-50 um, the kick and the 14.318 MHz ramp came out negative at tt, ss_hot_low,
-ff_hot_high and tt_hot_res_high (-0.55 ns on the kick at ff_hot_high), and
-a delay row met only by a negative figure fails. The fourth stage now runs
-at 0.7 times its former current, with loads to match, which the full
-grid's supply row needed and which also shortened the step at sf_cold_low
-by 0.06 ns, and its capacitors are 32 um. Every ramp delay is positive at
-every CI corner; the least is 0.095 ns, the kick at ff_hot_high.
-
-How early a decision the loop takes was found in the behavioural loop, with
-the fixed-delay comparator (0.5 ns) behind a time lead at its input: the
-input limited to 5 mV, as the stages ahead of a lead limit it, through a
-zero and a pole three times apart, so that a ramp's decision comes 0.5 ns
-less the lead after its crossing (``tlead`` in
-``benches/model/loop_ideal.sp``; candidates ``lead_time_*`` of
-``make loop-study``, run on 2026-12-21 over the loop study's 48 cases with
-the chosen codes and the tracked spread). With a lead of 0.5 ns, decisions
-at the crossing, every case keeps growth of 45 % and period error of
-0.4 % (least growth 67.3 %, largest period error 0.285 %). With 1 ns,
-decisions 0.5 ns early, the 50 MHz fast end with 3 mV relaxes at the
-blanking rate (period error 67.0 %) with both values of Rm, and from
-1.5 ns the 14.318 MHz fast end with 3 mV does too, and the 50 MHz fast end
-with 3 mV no longer starts. The earliest decision that the loop takes is
-therefore at the crossing, and a lower limit of 0 ns on the ramp rows says
-no more than signoff's rule that a delay met only by being negative fails.
-
-The lead returns 0.39 ns at tt and 0.49 ns at ff_hot_high but nothing at
-sf_cold_low and 0.07 ns at ss_cold_low: it acts while the stages before it
-are linear, and at sf_cold_low those three stages gain 54 (35 at tt) and are
-slower, so the third stage's output leaves its linear range sooner before
-the crossing.
-
-**Settings that follow the loop's phase** were not built. The kick and the
-14.318 MHz ramps now meet their rows at every corner, so the gain setting
-that the issue foresaw for them is not needed; a speed setting for the
-50 MHz ramps after the code step would have to add current at every
-corner, fs and ff at 1.3 V included, where the supply row leaves 6 uA.
-
-**Why the 50 MHz ramp stays out of reach at the cold corners.** At
-sf_cold_low, where it is worst, the input matrix costs 0.32 ns, the first
-three stages 1.03 ns and the back end 0.33 ns on the rising ramp, and the
-lead returns nothing, for 1.67 ns; the falling ramp takes 1.79 ns, against
-0.75 ns.
-
-- The matrix's share is the T-switch's resistance into the input pair's
-  gate capacitance. Wider switches put more capacitance on the selected
-  crystal node, which the loop does not tolerate (Input matrix).
-- The first three stages' share is their loads' resistance times their
-  nodes' capacitance. Halving it at the same gain needs loads of half the
-  resistance, so twice the current at sf_cold_low; the replica gives
-  ff_hot_high 2.6 times the current of sf_cold_low, so the first tail would
-  carry about 600 uA there and the comparator about 1.3 mA against 742 uA
-  (an estimate from the currents above, not a run).
-  Fixed tails do not change that ratio usefully (attempts 1 and 2).
-- Fewer stages with more gain each cost more: with L of 0.35 um or more each
-  stage costs about 0.07 ns to 0.16 ns for each unit of its gain at
-  sf_cold_low (0.49 ns for the first stage's 3.15, 0.26 ns for the
-  second's 4.03, 0.28 ns for the third's 4.25, from AC runs at the trip
-  point), the chain gains 54 ahead of the fourth stage there (35 at tt),
-  which divides the later stages' offsets down, and at a fixed total gain
-  the sum of the stages' delays is least near three to four stages.
-- A lead that acts at the cold corners costs the gain that the offset row
-  needs (attempt 4).
-- Even a bias that gave sf_cold_low the whole 742 uA would, as an estimate
-  by the same scaling rather than a run (stages 1 to 3 at half their delay),
-  leave about 1.2 ns there.
-
-The attempts of this issue, each run on the delay bench at the eight CI
-corners outside signoff with signoff's corner decks and ngspice settings
-(2026-12-21), the last three also in ``signoff sim``:
-
-1. Gain-stage tails mirrored from IBIAS, triode loads kept: the 50 MHz ramp
-   took 0.98 ns to 3.34 ns (sf_cold_low), the step 1.52 ns to 4.77 ns.
-2. Tails from IBIAS with the loads' gates set by the replica loop, so that
-   their resistance holds, and loads 1.5, 2 and 2.5 times wider: the loads
-   left their linear region (the first stage gained 3.9 at tt and 8.9 at
-   sf_cold_low with 2 times wider loads), and the 50 MHz ramp took 1.55 ns to
-   2.65 ns, the step 2.60 ns to 4.97 ns.
-3. The push-pull back end on a tail from IBIAS, a second-stage pair of
-   16 um, a first stage with 1.15 times the current and the fourth stage's
-   capacitors at 30 um: 0.659 ns (ff_hot_high) to 1.855 ns (sf_cold_low),
-   with every other row met at the CI corners, but 757.9 uA at fs, 85 C,
-   1.3 V on the full grid. Its loop run is in In the loop.
-4. The same with a lead in the third stage as well (split tails, an
-   n-channel resistor of 1 um by 2 um, capacitors of 10 um by 1 um) and the
-   fourth stage's capacitors at 5 um. Because the third stage's output then
-   stays linear for longer before the crossing, the fourth stage's lead acts
-   at the cold corners too: the 50 MHz ramp took 0.366 ns to 0.958 ns
-   (0.881 ns at ss_cold_low, 0.847 ns at ss_hot_low, 0.75 ns or less at the
-   other five corners) and the step 0.89 ns to 2.11 ns, with every ramp
-   delay at least 0.09 ns. But the resistor degenerates the third stage to
-   a gain of 0.65 at DC (3.80 without it), the gain ahead of the back end
-   falls from 38 to 7, and ``signoff sim`` gave an offset sigma of 4.16 mV
-   over its 30 samples (mean minus three sigma -13.5 mV) against 2 mV.
-   Third-stage leads that degenerate less (a resistor of 1.5 um to 3 um by
-   1 um, capacitors of 15 um to 40 um, third-stage gain 1.4 to 2.1 at DC),
-   with the fourth stage's capacitors at 5 um to 15 um, advanced less: the
-   14.318 MHz ramp took 1.29 ns to 1.64 ns at sf_cold_low, past its row. Wider fourth-stage and back-end
-   pairs (16 um and 8 um at L 0.7 um) behind the strong lead left the offset
-   sigma at 3.47 mV and took the step to 5.97 ns at sf_cold_low.
-5. This schematic: attempt 3 with the fourth stage at 0.7 times the current
-   and its capacitors at 32 um. The 50 MHz ramp takes 0.70 ns
-   (ff_hot_high) to 1.79 ns (sf_cold_low), the best figure of this chain
-   with every other row met, and the row stays printed as unmet with it.
-
-The second-stage pair trades the step and the ramps against the offset,
-through the first stage's load capacitance (on attempt 3's chain): at 12 um
-the offset sigma over signoff's 30 samples was 1.90 mV (mean plus three
-sigma 5.86 mV against 6 mV) with the step at 2.48 ns at sf_cold_low; at
-14 um 1.82 mV with the step at 2.52 ns; at 16 um 1.75 mV and 2.57 ns, which
-the first stage's 1.15 times wider loads and tail bring to 2.49 ns with
-1.83 mV; at 20 um 1.66 mV and 2.67 ns. Logic devices of L 0.5 um in the
-select buffers would have cut the leak at fs, 85 C, 1.3 V by 12 uA, but
-the pull-ups then turned off no earlier than the switches turned on at
-sf_cold_low (1.18 ns after the PH edge for both), so they stay at L 0.35 um.
+Three layouts of the previous chain are recorded in ``doc/attempts``
+(Comparator layout, attempts 1 to 3): spines to the right of the block,
+spines at the stubs with the loads above their stages (the floorplan that
+stands), and each stage's loads in a ring beside it in one band.
 
 Input matrix
 ------------
@@ -917,280 +893,214 @@ In the loop
 
 ``benches/model/loop_comparator.sp`` closes the behavioural loop around the
 comparator. The case deck includes a comparator netlist, the schematic's or
-the extracted one, then this deck, then the kit's models
-(``loop::write_comparator_deck`` in ``analysis/loop.tcl``), and the deck's
-folder gets the ngspice start-up settings that signoff uses, with the kit
-read in HSPICE compatibility mode. The control pins follow the loop's
-drivers, both Kelvin inputs are the block's VDD, and an added offset is a
-threshold shift of the ``+`` input device on top of the kit's own, so that it
-also holds during OFS and follows SWAP. The case deck finds that device in
-the netlist by its nets (gate ``plus``, diffusions ``d1`` and ``tail1``), one
-instance in the schematic's and 16 fingers in the extracted one, shifts each
-in a control block of its own, and the loop deck voids a run in which any
-shift did not take; ngspice would otherwise print an error and run without
-the offset, as a first run of the extracted cases did. ``tests/loop_lib.tcl``
-checks the search on a netlist of three fingers, two of the device in
-either order and one on ``d2``, and ``tests/loop_model.tcl`` runs a short
-loop with the shift and one whose device name is lost, which must be
-reported with no figures. The loop runs at 1.1 V and Rm
-125 ohm at each device corner's process and temperature. The offsets are
-added to the comparator's own (-0.17 mV at tt).
+the extracted one, then this deck, then the kit's models at the case's
+corner, with the res and cap corner that the sign-off corner gives it,
+because the loads are poly resistors (``loop::write_comparator_deck`` in
+``analysis/loop.tcl``), and the deck's folder gets the ngspice start-up
+settings that signoff uses. The control pins follow the loop's drivers, both
+Kelvin inputs are the block's VDD, and an added offset is a threshold shift
+of the ``+`` input device on top of the kit's own, so that it also holds
+during OFS and follows SWAP: a positive offset leaves SWAP low after the
+offset phase and a negative one sets it, so the two signs run the two latch
+states. The case deck finds that device in the netlist by its nets (gate
+``plus``, diffusions ``d1`` and ``tail1``), one instance in the schematic's
+and 16 fingers in the extracted one, shifts each in a control block of its
+own, and the loop deck voids a run in which any shift did not take.
+``tests/loop_lib.tcl`` checks the search and the corner's model files, and
+``tests/loop_model.tcl`` runs a short loop with the shift and one whose
+device name is lost, which must be reported with no figures. The loop runs
+at 1.1 V and Rm 125 ohm at each device corner's process and temperature.
+The offsets are added to the comparator's own (-0.01 mV at tt).
 
-``tests/loop_comparator.tcl`` runs sixteen cases on the schematic at tt and
-ss_cold_low (both crystals, both ends of the tracked spread, 0.1 mV and
-3 mV), and judges them against growth of 40 % and period error of 0.5 %. In
-a run on the schematic as the layout left it (2026-12-21, two at a time)
-twelve pass. The four misses are the 50 MHz slow end with 0.1 mV and 3 mV at
-tt (47.7 %, 0.770 % and 55.2 %, 0.510 %) and at ss_cold_low (43.3 %,
-0.770 % and 45.2 %, 0.980 %), listed in ``signoff/pending``; the 50 MHz
-fast end with 0.1 mV at ss_cold_low now keeps the margins (53.4 %,
-0.465 %).
+``make loop-comparator`` runs both crystals, both ends of the tracked
+spread and offsets of 0.1, 1 and 3 mV of each sign at ff_hot_high,
+tt_hot_res_high, tt and ss_cold_low, and judges each case against growth of
+40 % and period error of 0.5 %. Each cell gives growth and period error.
 
-``make loop-comparator-extracted`` runs the same cases as the test, at
-0.1 mV and 3 mV, around the extracted comparator at tt, ss_cold_low and
-ff_hot_high. Its tt cases are from one run of it on 2026-12-21, and its
-ss_cold_low and ff_hot_high cases from a run of the same decks after the
-offset shift's read-back bound was widened to 1 uV, because the first run
-had voided them all (six at a time, then eight, on eight cores). The
-schematic's cases are from the loop test's run above for tt and ss_cold_low
-and from a run of the same decks at ff_hot_high, two at a time, on the
-same day. Each cell gives growth and period error.
+The figures below are from 2026-12-21: the ff_hot_high cases from a run of
+``make loop-comparator``, eight at a time, that was stopped once they had
+ended, and the other corners' from runs of the same procedures and decks at
+those corners, six at a time, on a machine that ran other simulations beside
+them. The 50 MHz cases took 430 s to 700 s each and the 14.318 MHz cases
+158 s to 274 s. 81 of the 96 cases keep growth of 40 % and period error of
+0.5 %.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Crystal, end
-     - Extracted, 0.1 mV
-     - Extracted, 3 mV
-     - Schematic, 0.1 mV
-     - Schematic, 3 mV
+     - +0.1 mV
+     - -0.1 mV
+     - +1 mV
+     - -1 mV
+     - +3 mV
+     - -3 mV
    * - tt
      - 50 MHz, fast
-     - 45.3 %, 0.625 %
-     - 51.4 %, 0.470 %
-     - 60.6 %, 0.385 %
-     - 64.7 %, 0.380 %
+     - 62.8 %, 0.375 %
+     - 62.4 %, 0.355 %
+     - 64.3 %, 0.375 %
+     - 63.6 %, 0.395 %
+     - 66.8 %, 0.340 %
+     - 66.1 %, 0.335 %
    * - tt
      - 50 MHz, slow
-     - 35.4 %, 1.035 %
-     - 36.5 %, 4.395 %
-     - 47.7 %, 0.770 %
-     - 55.2 %, 0.510 %
+     - 51.7 %, 0.605 %
+     - 51.7 %, 0.605 %
+     - 53.9 %, 0.515 %
+     - 51.9 %, 0.590 %
+     - 57.5 %, 0.505 %
+     - 56.6 %, 0.435 %
    * - tt
      - 14.318 MHz, fast
-     - 90.4 %, 0.283 %
-     - 87.6 %, 63.575 %
-     - 92.4 %, 0.235 %
-     - 92.1 %, 0.256 %
+     - 92.3 %, 0.240 %
+     - 92.0 %, 0.235 %
+     - 93.4 %, 0.227 %
+     - 93.3 %, 0.207 %
+     - 94.3 %, 0.219 %
+     - 94.0 %, 0.252 %
    * - tt
      - 14.318 MHz, slow
-     - 83.5 %, 0.461 %
-     - 86.8 %, 4.074 %
-     - 86.7 %, 0.366 %
-     - 90.7 %, 0.272 %
+     - 86.6 %, 0.341 %
+     - 86.2 %, 0.299 %
+     - 88.1 %, 0.292 %
+     - 87.9 %, 0.273 %
+     - 90.7 %, 0.283 %
+     - 90.7 %, 0.279 %
    * - ss_cold_low
      - 50 MHz, fast
-     - 32.6 %, 0.930 %
-     - 40.9 %, 0.670 %
-     - 53.4 %, 0.465 %
-     - 59.0 %, 0.430 %
+     - 60.3 %, 0.400 %
+     - 60.0 %, 0.400 %
+     - 62.1 %, 0.405 %
+     - 60.7 %, 0.400 %
+     - 64.9 %, 0.345 %
+     - 63.8 %, 0.355 %
    * - ss_cold_low
      - 50 MHz, slow
-     - 24.4 %, 1.580 %
-     - 31.0 %, 1.075 %
-     - 43.3 %, 0.770 %
-     - 45.2 %, 0.980 %
+     - 49.8 %, 0.625 %
+     - 49.4 %, 0.725 %
+     - 51.1 %, 0.630 %
+     - 50.3 %, 0.570 %
+     - 55.2 %, 0.460 %
+     - 53.9 %, 0.490 %
    * - ss_cold_low
      - 14.318 MHz, fast
-     - 87.3 %, 0.434 %
-     - 87.1 %, 63.575 %
-     - 91.2 %, 0.298 %
-     - 91.1 %, 0.371 %
+     - 92.2 %, 0.269 %
+     - 91.9 %, 0.242 %
+     - 93.3 %, 0.213 %
+     - 93.2 %, 0.237 %
+     - 94.2 %, 0.233 %
+     - 93.9 %, 0.268 %
    * - ss_cold_low
      - 14.318 MHz, slow
-     - 80.6 %, 0.641 %
-     - 85.3 %, 3.988 %
-     - 85.1 %, 0.391 %
-     - 90.0 %, 0.349 %
+     - 86.5 %, 0.318 %
+     - 86.1 %, 0.315 %
+     - 87.9 %, 0.293 %
+     - 87.7 %, 0.328 %
+     - 90.5 %, 0.290 %
+     - 90.5 %, 0.296 %
    * - ff_hot_high
      - 50 MHz, fast
-     - 52.3 %, 0.480 %
-     - 57.3 %, 0.405 %
-     - 64.9 %, 0.360 %
-     - 53.8 %, 54.820 %
+     - 65.3 %, 0.360 %
+     - 65.1 %, 0.350 %
+     - 66.6 %, 0.355 %
+     - 66.4 %, 0.350 %
+     - 68.3 %, 0.350 %
+     - 68.1 %, 0.350 %
    * - ff_hot_high
      - 50 MHz, slow
-     - 38.4 %, 1.705 %
-     - 37.0 %, 35.755 %
-     - 55.3 %, 0.460 %
-     - 59.4 %, 0.430 %
+     - 55.3 %, 0.465 %
+     - 55.0 %, 0.535 %
+     - 57.2 %, 0.455 %
+     - 57.0 %, 0.450 %
+     - 60.2 %, 0.440 %
+     - 59.9 %, 0.365 %
    * - ff_hot_high
      - 14.318 MHz, fast
-     - 91.8 %, 0.296 %
-     - 88.7 %, 63.575 %
-     - 93.3 %, 0.182 %
-     - 89.4 %, 63.575 %
+     - 92.6 %, 0.223 %
+     - 92.4 %, 0.263 %
+     - 93.8 %, 0.269 %
+     - 93.7 %, 0.219 %
+     - 93.3 %, 0.282 %
+     - 94.6 %, 0.239 %
    * - ff_hot_high
      - 14.318 MHz, slow
-     - 86.6 %, 0.349 %
-     - 91.0 %, 0.399 %
-     - 88.8 %, 0.283 %
-     - 92.1 %, 0.246 %
-
-The extracted comparator keeps growth of 40 % and period error of 0.5 % in
-9 of the 24 cases, against 18 for its schematic. Its decisions come
-0.5 ns to 1.3 ns later on the ramps (Figures), and the loop loses margin
-with them: the 50 MHz slow end misses at every corner, and
-at ss_cold_low, where the comparator takes 2.53 ns on the 50 MHz ramp, so
-does the fast end and growth falls to 24.4 %. With 3 mV the 14.318 MHz fast
-end relaxes at the blanking rate (63.6 %) at all three corners, as the
-schematic does at ff_hot_high, and the 14.318 MHz slow end with 3 mV at tt
-and ss_cold_low and the 50 MHz slow end with 3 mV at tt and ff_hot_high
-lose their period (4.0 % to 35.8 %) with growth still above 30 %. No case
-stalls. On the schematic as the layout left it, the 50 MHz fast end with
-3 mV at ff_hot_high now relaxes too (54.8 %), where its decisions run ahead
-of the input (-0.08 ns on the kick); with the schematic before the layout
-it kept 66.0 %, 0.340 %. Every miss of the extracted comparator is in
-``signoff/pending`` with these figures, and the layout attempts that did
-not buy the time back are those of Layout.
-
-``make loop-comparator`` runs the design run below, at four device corners
-and offsets of 0.1, 1 and 3 mV. Its figures are from one run of ``make
-loop-comparator`` on the schematic before the layout (2026-12-21), which
-took 197 CPU minutes with eight cases at a time on eight cores; its 50 MHz
-cases took 318 s to 430 s each in that run, against the 333 s that the
-third review timed for one such run. It has not been run again on the
-schematic as the layout left it.
-
-Each cell gives growth and period error. 36 of the 48 cases keep growth of
-40 % and period error of 0.5 %, against 31 for the input-matrix schematic
-and 37 for attempt 3 of Speed. That attempt's run of ``make
-loop-comparator`` (2026-12-21) differs from this one by at most 1.3 points
-of growth and 0.125 points of period error in every case but the 50 MHz
-slow end with 1 mV at tt_hot_res_high (50.8 %, 0.600 % there), and its
-extra case kept is the 50 MHz slow end with 3 mV at tt (55.0 %, 0.460 %):
-its fourth stage's larger current made it 0.08 ns faster on the 50 MHz ramp
-at tt, and the full grid's supply row took that back (Speed). No case
-stalls. Against the input-matrix schematic the 50 MHz slow end improved
-most: with 3 mV at tt from 41.6 %, 1.770 % to 53.8 %, 0.505 %, and with
-0.1 mV at ff_hot_high from 41.2 %, 1.200 % to 52.5 %, 0.520 %; the 50 MHz
-fast end with 0.1 mV at tt and tt_hot_res_high now keeps the margins. At
-ss_cold_low, where the comparator takes 1.62 ns on the 50 MHz ramp, the
-slow end misses with every offset.
-
-Two cases that passed before now miss: the 14.318 MHz fast end with 3 mV at
-ff_hot_high and tt_hot_res_high relaxes at the blanking rate (period error
-63.6 %). The loop does that past 3 mV at the fast end with the fixed-delay
-comparator too (the hand analysis, Loop architecture; design review finding
-17), and the faster kick and 14.318 MHz decisions of this schematic (0.09 ns
-and 0.11 ns at ff_hot_high against 0.90 ns and 0.28 ns before) bring that
-edge down to 3 mV plus the comparator's own offset there. The behavioural
-loop's lead study (Speed) shows the same edge moving with earlier
-decisions. It is a limit of the loop's blanking and start code at the fast
-end, which the comparator cannot move without slowing the decisions that
-the slow end needs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Crystal, end
-     - 0.1 mV
-     - 1 mV
-     - 3 mV
-   * - tt
-     - 50 MHz, fast
-     - 59.3 %, 0.395 %
-     - 60.9 %, 0.390 %
-     - 63.7 %, 0.385 %
-   * - tt
-     - 50 MHz, slow
-     - 47.1 %, 0.770 %
-     - 47.4 %, 0.815 %
-     - 53.8 %, 0.505 %
-   * - tt
-     - 14.318 MHz, fast
-     - 92.1 %, 0.257 %
-     - 93.2 %, 0.255 %
-     - 92.1 %, 0.313 %
-   * - tt
-     - 14.318 MHz, slow
-     - 86.3 %, 0.351 %
-     - 87.8 %, 0.290 %
-     - 90.5 %, 0.320 %
-   * - ss_cold_low
-     - 50 MHz, fast
-     - 51.5 %, 0.540 %
-     - 53.7 %, 0.455 %
-     - 57.5 %, 0.450 %
-   * - ss_cold_low
-     - 50 MHz, slow
-     - 41.7 %, 0.850 %
-     - 43.7 %, 0.725 %
-     - 43.7 %, 1.055 %
-   * - ss_cold_low
-     - 14.318 MHz, fast
-     - 91.0 %, 0.272 %
-     - 92.4 %, 0.268 %
-     - 91.1 %, 0.363 %
-   * - ss_cold_low
-     - 14.318 MHz, slow
-     - 84.8 %, 0.386 %
-     - 86.6 %, 0.378 %
-     - 89.8 %, 0.375 %
-   * - ff_hot_high
-     - 50 MHz, fast
-     - 62.7 %, 0.350 %
-     - 64.0 %, 0.350 %
-     - 66.0 %, 0.340 %
-   * - ff_hot_high
-     - 50 MHz, slow
-     - 52.5 %, 0.520 %
-     - 54.4 %, 0.460 %
-     - 57.4 %, 0.440 %
-   * - ff_hot_high
-     - 14.318 MHz, fast
-     - 92.8 %, 0.255 %
-     - 93.9 %, 0.270 %
-     - 90.9 %, 63.575 %
-   * - ff_hot_high
-     - 14.318 MHz, slow
-     - 88.2 %, 0.272 %
-     - 90.5 %, 0.318 %
-     - 91.9 %, 0.276 %
+     - 87.9 %, 0.290 %
+     - 87.8 %, 0.278 %
+     - 90.4 %, 0.273 %
+     - 90.3 %, 0.308 %
+     - 91.9 %, 0.293 %
+     - 91.9 %, 0.252 %
    * - tt_hot_res_high
      - 50 MHz, fast
-     - 60.2 %, 0.410 %
-     - 61.6 %, 0.360 %
-     - 64.1 %, 0.395 %
+     - 60.2 %, 0.430 %
+     - 59.4 %, 0.440 %
+     - 61.8 %, 0.365 %
+     - 61.0 %, 0.405 %
+     - 64.5 %, 0.360 %
+     - 63.8 %, 0.375 %
    * - tt_hot_res_high
      - 50 MHz, slow
-     - 45.2 %, 1.080 %
-     - 48.5 %, 0.725 %
-     - 54.4 %, 0.430 %
+     - 47.9 %, 0.710 %
+     - 47.5 %, 0.710 %
+     - 48.0 %, 0.895 %
+     - 47.5 %, 0.800 %
+     - 54.6 %, 0.445 %
+     - 53.7 %, 0.525 %
    * - tt_hot_res_high
      - 14.318 MHz, fast
-     - 92.5 %, 0.250 %
-     - 93.5 %, 0.265 %
-     - 91.0 %, 63.575 %
+     - 92.3 %, 0.226 %
+     - 92.1 %, 0.227 %
+     - 93.4 %, 0.250 %
+     - 93.4 %, 0.212 %
+     - 94.3 %, 0.223 %
+     - 94.5 %, 0.222 %
    * - tt_hot_res_high
      - 14.318 MHz, slow
-     - 87.0 %, 0.339 %
-     - 89.3 %, 0.313 %
-     - 90.8 %, 0.332 %
+     - 86.6 %, 0.316 %
+     - 86.5 %, 0.309 %
+     - 88.1 %, 0.296 %
+     - 88.0 %, 0.303 %
+     - 90.7 %, 0.326 %
+     - 90.7 %, 0.308 %
 
-The first schematic's loop figures were run without the compatibility mode
-and are not repeated here; its table is in this guide's history.
+No case stalls or relaxes. Every miss is the 50 MHz slow end, whose period
+error runs 0.505 % to 0.895 % with growth of at least 47.5 %, because the
+comparator decides 1.0 ns to 1.23 ns after the crossing on the 50 MHz ramp
+at tt, ss_cold_low and tt_hot_res_high (Design netlist) against the 0.75 ns
+that the loop keeps its margins with. The 14.318 MHz fast end with 3 mV, which relaxed at
+the blanking rate at ff_hot_high and tt_hot_res_high with the previous
+chain, keeps 93 % and 0.28 % at ff_hot_high, and the 50 MHz fast end keeps
+its margins at every corner, with growth of 59.4 % at least. The two latch states give
+growth within 2.0 points and period errors within 0.10 points of each other
+at every end, corner and size of offset. With positive offsets, which
+the previous chain's run had alone, 41 of 48 cases keep the margins, against
+36 of 48 for the previous chain's schematic before its layout.
 
-Attempts
---------
+``tests/loop_comparator.tcl`` runs four of these cases in ``make test``: at
+tt, the 50 MHz fast end with 0.1 mV and the 14.318 MHz fast end with 3 mV,
+each of both signs. All four keep the margins in the run above. The 50 MHz
+slow end, which misses, is left to ``make loop-comparator`` with the other
+corners, because a 50 MHz case takes five to ten CPU minutes (Cost).
 
-The attempts of the speed issue, which led to this schematic from the
-input-matrix schematic, are in Speed. Those below came before it: the first
-eight led to the first schematic, the rest to the second, whose gain chain
-the input-matrix schematic kept with a narrower fifth-stage pair and a
-wider fifth-stage tail (the input matrix's sizes are in Input matrix). Each
+``make loop-comparator-extracted`` runs the same loop around the extracted
+comparator at tt, ss_cold_low and ff_hot_high with 0.1 mV and 3 mV of each
+sign. It has not been run on this chain: the chain is drawn in the previous
+chain's floorplan, whose extraction runs 0.2 ns to 0.5 ns behind the design
+netlist, and the next layout is drawn for it. On the previous chain 9 of its
+24 cases kept the margins, against 18 for that chain's schematic.
+
+Earlier attempts
+----------------
+
+This chain's attempts are in Chain and in ``doc/attempts`` (Comparator
+chain, attempts 1 to 6), and those of the previous chain's speed work in
+``doc/attempts`` (50 MHz ramp, schematic attempts 1 to 5). Those below came
+before them: the first eight led to the first schematic, the rest to the
+second, whose gain chain the input-matrix schematic kept with a narrower
+fifth-stage pair and a wider fifth-stage tail (the input matrix's sizes are
+in Input matrix). Each
 was run on the offset and delay benches on 2026-12-20, the first three
 in a hand-written draft netlist, the rest in the schematic's writer, all
 outside signoff in decks that take the kit's corner sections directly and,
@@ -1379,39 +1289,16 @@ Planted fault
 -------------
 
 ``tests/faults/half_width_input_device.patch`` halves the width of ``Mina``,
-one device of the first stage's pair, in the schematic (64 um to 32 um, 16
-fingers kept) and in the layout script, where the pair is then drawn as two
-plain rows of 16 fingers, 2 um wide for ``Mina`` and 4 um for ``Minb``. Its
+one device of the first stage's pair, in the schematic (128 um to 64 um, 16
+fingers kept) and in the row tables, where the pair is then drawn as two
+plain rows of 16 fingers, 4 um wide for ``Mina`` and 8 um for ``Minb``. Its
 [[fault]] entry in ``signoff/injector.toml`` rebuilds the layouts and the
-netlists and expects ``spec:offset_3sigma`` to fail. In the signoff run of
-Figures it was caught on the extracted layout: mean plus and minus three
-sigma of 66.6 mV and 80.3 mV over the 30 samples, against 6 mV. The
-systematic offset of the patched layout at tt is 76.7 mV (``signoff sim``,
-2026-12-21).
+netlists and expects ``spec:offset_3sigma`` to fail. In a run of the fault check (``signoff run
+signoff/injector.toml --only faults``, 2026-12-21) it was caught on the
+extracted layout: mean plus and minus three sigma of 44.8 mV and 54.4 mV
+over the 30 samples at tt, against 6 mV.
 
 Cost
 ----
 
-On the extracted comparator one run of the offset bench takes 7.8 s and one
-of the delay bench 55 s at tt, so the signoff run of the injector, with its
-eight corners, 30 offset samples and the planted fault's 30 more, took
-20.7 CPU minutes (2 minutes 53 s on eight cores, 2026-12-21), against about
-7 that the schematic's bench times give for the same runs. Drawing the comparator takes about a second, and its
-layout checks in ``make check-layout`` about five.
-
-In ``make test``, ``tests/comparator.tcl`` takes about 67 CPU seconds and
-``tests/loop_comparator.tcl`` about 50 CPU minutes: eight 50 MHz cases of
-239 s to 297 s and eight 14.318 MHz cases of 82 s to 106 s, in a run of the
-test alone, two at a time (2026-12-21).
-``tests/loop_model.tcl``'s two short loops for the offset shift add about
-26 s. The loop cases at ff_hot_high and tt_hot_res_high, and those with
-1 mV, are left to ``make loop-comparator`` to keep CI within an hour on two
-cores. A 50 MHz case with the extracted comparator takes about 25 CPU
-minutes against about 5 with the schematic, which is why ``make
-loop-comparator-extracted`` runs the two offsets only and no CI step runs it.
-
-``.ci/run`` on a clean clone of the change that drew the layout, with an
-empty HOME and held to two cores (``taskset -c 0,1``), took 43 minutes 40 s
-and 82 CPU minutes on 2026-12-21 (376 passed, 0 failed, 9 listed misses);
-the later changes of this guide's version add the two short loops and
-change the loop decks' offset shift, not their run time.
+The run times of each part are given below once measured.

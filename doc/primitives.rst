@@ -147,8 +147,8 @@ of ``rc`` extraction.
      - Contents
      - Ports
    * - ``cc_pair_tc``
-     - n-channel pair at the comparator's input size, 16 fingers of 4 um by
-       2 um per device (128 um² of gate), in a p+ ring
+     - n-channel pair at the comparator's input size, 16 fingers of 8 um by
+       1 um per device (128 um² of gate), in a p+ ring
      - ``d1 d2 g1 g2 s vss``
    * - ``guard_ring_tc``
      - p-channel pair, 8 fingers of 5 um by 2 um per device (80 um²), in an
@@ -194,7 +194,8 @@ Results
 -------
 
 These are the figures of ``make`` (``signoff run signoff/primitives.toml``
-with its default seeds) on 2026-12-19. The primitive set signs off with SIGNOFF
+with its default seeds) on 2026-12-21, after the pair test cell followed the
+comparator's pair from 64 um by 2 um to 128 um by 1 um. The primitive set signs off with SIGNOFF
 PASS.
 
 .. list-table::
@@ -205,10 +206,10 @@ PASS.
      - Result
    * - pair offset without mismatch (tt, ss_cold_low, ff_hot_high)
      - within ±0.05 mV
-     - 1.2e-5 to 1.4e-5 mV
+     - 1.6e-5 to 2.1e-5 mV
    * - pair offset, 1 sigma of 30 samples at tt
      - 1.5 mV or less
-     - 0.72 mV
+     - 0.67 mV
    * - ring pair offset without mismatch
      - within ±0.05 mV
      - -4.6e-5 to -8.3e-6 mV
@@ -273,8 +274,8 @@ adds its wiring, because a 1 um device has a higher resistance per um than a
      - Area
      - Wiring capacitance
    * - ``cc_pair_tc``
-     - 643 um²
-     - 105 fF
+     - 641 um²
+     - 100 fF
    * - ``guard_ring_tc``
      - 588 um²
      - 132 fF

@@ -49,7 +49,9 @@ foreach entry $scripts {
     set script [lindex $entry 0]
     set command [lrange $entry 1 end]
     puts "== $script"
+    set started [clock seconds]
     set status [catch {exec {*}$command $script </dev/null 2>@1} output]
+    set took [expr {[clock seconds] - $started}]
     set results 0
     foreach line [split $output \n] {
         if {[regexp {^(pass|fail) (\S+?):?(\s.*)?$} $line -> verdict name rest]} {
@@ -73,6 +75,7 @@ foreach entry $scripts {
         puts "fail $script: the script ended without results or with an error"
         puts [join [lrange [split $output \n] end-10 end] \n]
     }
+    puts "  $script took $took s"
 }
 
 if {$missed} {

@@ -27,16 +27,16 @@ C {devices/iopin.sym} 600 -200 0 0 {name=p4 lab=g2}
 C {devices/iopin.sym} 400 -80 1 0 {name=p5 lab=s}
 C {devices/iopin.sym} 400 -260 3 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=M1
-L=2
-W=64
+L=1
+W=128
 nf=16
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 1 {name=M2
-L=2
-W=64
+L=1
+W=128
 nf=16
 mult=1
 model=nfet_01v8_lvt

@@ -3,7 +3,7 @@
 package require kusel
 
 # pair at the comparator's input size
-set pair [kusel::diff_pair -type nfetlvt -w 4 -l 2 -nf 4]
+set pair [kusel::diff_pair -type nfetlvt -w 8 -l 1 -nf 4]
 set ring [kusel::guard_ring -type ptap -box [dict get $pair bbox] -clearance 0.6]
 
 # label the ports
