@@ -112,11 +112,12 @@ inverter waits near its threshold on a slow input. At the trip point
 voltages, and the drain voltages that differ make the pull-down path weaker
 at 1.1 V than at 1.3 V. The p-channel device that feeds the n-channel diode
 is 6.4 um wide against 6 um for the others, which centres that error over
-the supply range: at the trip point the back end's input sits between
--1.4 mV and 15.3 mV over the full grid without the skew, which the chain
-ahead refers to -0.56 mV to 0.04 mV at the input (operating points, outside
-the repository's flow, 2026-12-21), and with it the systematic offset is
--0.18 mV to 0.26 mV at the CI corners after extraction (Figures).
+the supply range. Without the skew, on an earlier version of this chain, the
+back end's input sat between -1.4 mV and 15.3 mV at the trip point over the
+full grid, -0.56 mV to 0.04 mV referred to the input (operating points,
+``signoff sim`` on a deck outside the repository, 2026-12-21); with it the
+systematic offset is -0.19 mV to 0.26 mV at the CI corners after extraction
+(Figures).
 
 The schematic is written by ``cells/comparator/schematic.tcl`` from the
 device table in ``cells/comparator/devices.tcl``, with a net label on every
@@ -505,9 +506,10 @@ delay on the kick is printed without a row.
 Over 30 mismatch samples the offset has a sigma of 0.98 mV at tt and
 0.87 mV at sf_cold_low against 2 mV, and mean plus and minus three sigma lie
 within -2.90 mV and 2.97 mV at tt and -2.66 mV and 2.58 mV at sf_cold_low
-against 6 mV. They are lower than the schematic's at the same corners
-(1.31 mV at tt, -40 C, 1.1 V, for example), because the extracted netlist
-has one device for every finger and so draws other samples. The headroom,
+against 6 mV. They are lower than the schematic's (1.15 mV at sf, -40 C,
+1.1 V, the same point as sf_cold_low, on the full grid), because the
+extracted netlist has one device for every finger and so draws other
+samples. The headroom,
 leak, supply, kick and 14.318 MHz ramp rows are met at every CI corner; the
 14.318 MHz ramp, which missed at five corners before, is met with 0.44 ns
 to spare. The step misses 2.5 ns at ss_hot_low (2.67 ns) and
