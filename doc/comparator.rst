@@ -874,11 +874,13 @@ pull-up's gate through a NAND of the select and the switch gate, so that
 the pull-up turns on only after the path is off and turns off before the
 path turns on. A pull-up that is on while its path still conducts would
 draw current from VDD into the crystal node that the bridge is pulling to
-VSS. The switch gates cross half the supply 0.78 ns to 0.99 ns after a PH
-edge when a path turns on and 1.04 ns to 1.23 ns after it when one turns
-off at tt, against 0.48 ns to 0.69 ns and 1.26 ns to 1.45 ns for the single
-switches, and 0.90 ns to 1.20 ns and 1.33 ns to 1.55 ns at ss_cold_low,
-inside the 2.5 ns blanking at 50 MHz.
+VSS. In the schematic the switch gates cross half the supply 0.78 ns to
+0.99 ns after a PH edge when a path turns on and 1.04 ns to 1.23 ns after it
+when one turns off at tt, against 0.48 ns to 0.69 ns and 1.26 ns to 1.45 ns
+for the single switches, and 0.90 ns to 1.20 ns and 1.33 ns to 1.55 ns at
+ss_cold_low, inside the 2.5 ns blanking at 50 MHz. On the extracted
+comparator both paths switch later, and at ss_cold_low the path that turns
+off is still on when the 2.5 ns blanking ends.
 
 During OFS both inputs sit 7.8 uV below VDD at fs, 85 C, 1.3 V (1.83 mV with
 the single switches), so less than 0.1 uA is drawn through the OFS switches

@@ -792,7 +792,8 @@ Review at the fourth landing
 
 The review of the drawn comparator measured its extraction and gave these
 findings; 52 to 55 are its measurements, 56 a run that the reviewer's case
-prompted, and 57 to 60 the reviewer's. The comparator guide gives the runs
+prompted, and 57 to 60 the reviewer's; 61 came from a later measurement of
+the drawn comparator's select paths. The comparator guide gives the runs
 behind each response.
 
 .. list-table::
@@ -887,3 +888,10 @@ behind each response.
        and both tt res corners, and the loop decks now load each corner's
        res and cap models.
      - the delay rows at every CI corner; ``tests/loop_lib.tcl``
+   * - 61
+     - Minor
+     - The guide's select switching times are the schematic's; extracted, at
+       ss_cold_low the path turning off still conducts when the 2.5 ns
+       blanking ends.
+     - The guide names their source and says so.
+     - the comparator guide, Input matrix
