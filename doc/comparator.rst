@@ -1305,4 +1305,19 @@ over the 30 samples at tt, against 6 mV.
 Cost
 ----
 
-The run times of each part are given below once measured.
+``.ci/run`` on a clean clone of the change that names the input matrix's
+source (b03d958), with an empty HOME and held to two cores
+(``taskset -c 0,1``), took 19 minutes 54 s and 37 CPU minutes on
+2026-12-21, with no other run on the machine (412 passed, 0 failed,
+5 listed misses). By step: ``make`` took 448 s (14.6 CPU minutes), of which
+the signoff run of the injector spent 343 s on its rows on the extracted
+comparator at the eight CI corners, with 30 offset samples at tt and 30 at
+sf_cold_low, and 75 s on the planted fault; ``make analysis`` took 130 s
+(4.3 CPU minutes); ``make test`` took 614 s (18.0 CPU minutes), of which
+``tests/loop.tcl`` took 272 s, ``tests/loop_comparator.tcl`` 203 s for its
+four cases at tt, two at a time (143 s and 147 s for the 50 MHz cases, 56 s
+and 60 s for the 14.318 MHz ones), ``tests/comparator.tcl`` 60 s and
+``tests/design_netlist.tcl`` 4 s. The other loop cases are left to ``make
+loop-comparator`` (96 cases), which no CI step runs, to keep ``.ci/run``
+within 45 minutes on two cores: runs of one commit differ by about a fifth
+here, and by much more when other simulations share the cores.
