@@ -507,7 +507,7 @@ Over 30 mismatch samples the offset has a sigma of 0.98 mV at tt and
 0.87 mV at sf_cold_low against 2 mV, and mean plus and minus three sigma lie
 within -2.90 mV and 2.97 mV at tt and -2.66 mV and 2.58 mV at sf_cold_low
 against 6 mV. They are lower than the schematic's (1.15 mV at sf, -40 C,
-1.1 V, the same point as sf_cold_low, on the full grid), because the
+1.1 V, the same point as sf_cold_low, on the full grid; Offset), because the
 extracted netlist has one device for every finger and so draws other
 samples. The headroom,
 leak, supply, kick and 14.318 MHz ramp rows are met at every CI corner; the

@@ -792,9 +792,9 @@ Review at the fourth landing
 
 The review of the drawn comparator measured its extraction and gave these
 findings; 52 to 55 are its measurements, 56 a run that the reviewer's case
-prompted, and 57 to 60 the reviewer's; 61 came from a later measurement of
-the drawn comparator's select paths. The comparator guide gives the runs
-behind each response.
+prompted, and 57 to 60 the reviewer's. The comparator guide gives the runs
+behind the responses to 52 to 60; 61 came from a later measurement of the
+drawn comparator's select paths, which no bench in the repository repeats.
 
 .. list-table::
    :header-rows: 1
