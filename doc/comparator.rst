@@ -1319,5 +1319,8 @@ four cases at tt, two at a time (143 s and 147 s for the 50 MHz cases, 56 s
 and 60 s for the 14.318 MHz ones), ``tests/comparator.tcl`` 60 s and
 ``tests/design_netlist.tcl`` 4 s. The other loop cases are left to ``make
 loop-comparator`` (96 cases), which no CI step runs, to keep ``.ci/run``
-within 45 minutes on two cores: runs of one commit differ by about a fifth
-here, and by much more when other simulations share the cores.
+within 45 minutes on two cores. Two later runs under the same conditions,
+on clean clones of 24015a9 and df0e4c5, which change only documents, took
+24 minutes 29 s (45 CPU minutes) and 29 minutes 15 s (53 CPU minutes) on
+the same day, so the machine's spread between runs of the same work reached
+a half; runs slow further when other simulations share the cores.
